@@ -4,7 +4,7 @@ LIMITS := signoff/laishape.limits.toml
 CORNER ?= tt
 PDK ?= sky130A
 
-.PHONY: all logic test test-logic test-measures test-setup channel check-kit check-corner signoff clean
+.PHONY: all logic test test-logic test-measures test-setup channel peaking-mismatch crossings check-kit check-corner signoff clean
 
 all: logic
 
@@ -29,6 +29,24 @@ check-corner:
 
 channel: check-kit check-corner logic
 	signoff sim $(CONFIG) channel --corner $(CORNER)
+
+# the channel bench over the fixed mismatch seeds at tt; CI does not run it
+MISMATCH_SAMPLES ?= 30
+MISMATCH_JOBS ?= 3
+MISMATCH_OUT ?= build/mismatch
+peaking-mismatch: check-kit logic
+	signoff sim benches/mismatch.toml channel --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)
+	tclsh benches/mismatch.tcl benches/mismatch.toml $(MISMATCH_OUT)/spec/values.csv $(MISMATCH_SAMPLES)
+
+# each block's loop bench and the channel at the four crossings of transistors, supply and passives; CI does not run it
+CROSSINGS := ss_cold_low ff_hot_1v6 ff_hot_high tt_hot_low
+CROSSING_BENCHES := preamp_loop shaper_loop gain_loop blh_loop channel
+crossings: check-kit logic
+	@mkdir -p build/crossings
+	@set -o pipefail; for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 3 --out build/crossings/$$corner \
+	    | tee build/crossings/$$corner.log || exit 1; \
+	done
 
 test-logic: build/logic/cal_ctrl_tb.vvp
 	vvp -n $< | tee build/logic/cal_ctrl_tb.log

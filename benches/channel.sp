@@ -6,7 +6,7 @@ laishape channel: calibration after reset release, then 30 fC and 300 fC pulses
 .include ../circuits/channel.spice
 .include fixture.spice
 
-.param trelease=0.3u tsmall=3.0u tlarge=4.0u vsmall=0.15 vlarge=1.5
+.param trelease=0.5u tsmall=3.2u tlarge=4.2u vsmall=0.1415 vlarge=1.415
 
 * 200 MHz clock and reset, 100 ps edges through 50 ohm
 vclock clocks 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
@@ -15,7 +15,7 @@ rclock clocks clk 50
 vreset resets 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 {trelease} 0 {trelease+100p} {vdd})
 rreset resets rst_n 50
 
-* test charge: 150 mV then 1.5 V more on the 200 fF injection capacitor, 1 ns edges
+* test charge: 141.5 mV then 1.415 V more on the 212 fF injection capacitor (30 and 300 fC), 1 ns edges
 vinject injects 0 pwl(0 0 {tsmall} 0 {tsmall+1n} {vsmall} {tlarge} {vsmall} {tlarge+1n} {vsmall+vlarge})
 rinject injects inj 50
 
@@ -23,7 +23,7 @@ rinject injects inj 50
 
 .control
 save v(supplya) v(hg) v(lg) v(inj) v(rst_n) v(cal_done) v(cal_fault) v(code0) v(code1) v(code2) v(code3) i(vsupplya) i(vsupplyd) i(vinject)
-tran 50p 5.6u 0 100p
+tran 50p 5.8u 0 100p
 let half = v(supplya)[0] / 2
 
 * calibration time from reset release
@@ -33,23 +33,23 @@ let cal_done_us = (tdone - trel) * 1e6
 echo "cal_done_us = $&cal_done_us"
 
 * final code and status
-let code_at = 2.9u
+let code_at = 3.1u
 .include read_code.control
 echo "code = $&code"
 echo "fault = $&fault"
 
 * test charge from the injection source current
-meas tran qsmall integ i(vinject) from=2.99u to=3.5u
+meas tran qsmall integ i(vinject) from=3.19u to=3.7u
 let charge_fc = -qsmall * 1e15
 echo "charge_fc = $&charge_fc"
 
 * 30 fC pulse
-meas tran hgbase avg v(hg) from=2.9u to=2.999u
-meas tran lgbase avg v(lg) from=2.9u to=2.999u
-meas tran tinject when v(inj)=0.075 rise=1 from=2.99u
-meas tran hgpeak max v(hg) from=3.0u to=3.5u
-meas tran lgpeak max v(lg) from=3.0u to=3.5u
-meas tran thgpeak max_at v(hg) from=3.0u to=3.5u
+meas tran hgbase avg v(hg) from=3.1u to=3.199u
+meas tran lgbase avg v(lg) from=3.1u to=3.199u
+meas tran tinject when v(inj)=0.0708 rise=1 from=3.19u
+meas tran hgpeak max v(hg) from=3.2u to=3.7u
+meas tran lgpeak max v(lg) from=3.2u to=3.7u
+meas tran thgpeak max_at v(hg) from=3.2u to=3.7u
 let peaking_ns = (thgpeak - tinject) * 1e9
 let hg_gain_mv_fc = (hgpeak - hgbase) * 1e3 / charge_fc
 let lg_gain_mv_fc = (lgpeak - lgbase) * 1e3 / charge_fc
@@ -58,14 +58,14 @@ echo "hg_gain_mv_fc = $&hg_gain_mv_fc"
 echo "lg_gain_mv_fc = $&lg_gain_mv_fc"
 
 * supply power after calibration, before the pulses
-meas tran ianalog avg i(vsupplya) from=2.6u to=2.99u
-meas tran idigital avg i(vsupplyd) from=2.6u to=2.99u
+meas tran ianalog avg i(vsupplya) from=2.8u to=3.19u
+meas tran idigital avg i(vsupplyd) from=2.8u to=3.19u
 let power_mw = -(ianalog + idigital) * v(supplya)[0] * 1e3
 echo "power_mw = $&power_mw"
 
 * baseline shifts over the calibration and after the 300 fC overload, as magnitudes
-meas tran hgbefore avg v(hg) from=0.2u to=0.299u
-meas tran hgafter avg v(hg) from=5.4u to=5.6u
+meas tran hgbefore avg v(hg) from=0.4u to=0.499u
+meas tran hgafter avg v(hg) from=5.6u to=5.8u
 let cal_shift_mv = abs(hgbase - hgbefore) * 1e3
 let overload_shift_mv = abs(hgafter - hgbase) * 1e3
 echo "cal_shift_mv = $&cal_shift_mv"

@@ -15,7 +15,7 @@ cwin in 0 150f
 vinject injects 0 0
 rinject injects inj 50
 
-xpreamp in inj loop_x loop_y vbn vbnc vbp vbpc vdda 0 preamp
+xpreamp in inj loop_x loop_y 0 vdda vdda 0 vdda 0 0 vdda vbn vbnc vbp vbpc vdda 0 preamp
 vloop loop_y loop_x dc 0 ac 1
 iloop 0 loop_x dc 0 ac 0
 cwpre loop_x 0 40f

@@ -8,7 +8,7 @@ iref vdda iref 10u
 xbias iref vbn vbnc vbp vbpc vref vthstep vdda 0 bias
 
 * preamplifier with the 5 pF detector and 1 nA of leakage, injection idle
-xpreamp in inj pre pre vbn vbnc vbp vbpc vdda 0 preamp
+xpreamp in inj pre pre 0 vdda vdda 0 vdda 0 0 vdda vbn vbnc vbp vbpc vdda 0 preamp
 cdetector in 0 5p
 ileak 0 in 1n
 vinject injects 0 0

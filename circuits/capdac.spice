@@ -1,24 +1,32 @@
 .subckt capdac top bot rest code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vss
 
-* fixed part, 0.62 of nominal
-XC0 top bot sky130_fd_pr__cap_mim_m3_1 W=14.1 L=14.1
+* fixed part, eight units
+* the whole array is one 46.8 fF unit, so the fixed part and the steps keep their ratio over the capacitor corner
+XF1 top bot sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XF2 top bot sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XF3 top bot sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XF4 top bot sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XF5 top bot sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XF6 top bot sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XF7 top bot sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XF8 top bot sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
 
-* binary weights from one 43 fF unit
-XC1 top b0 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
-XC2 top b1 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
-XC3 top b1 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
-XC4 top b2 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
-XC5 top b2 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
-XC6 top b2 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
-XC7 top b2 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
-XC8 top b3 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
-XC9 top b3 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
-XC10 top b3 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
-XC11 top b3 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
-XC12 top b3 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
-XC13 top b3 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
-XC14 top b3 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
-XC15 top b3 sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
+* binary weights
+XC1 top b0 sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XC2 top b1 sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XC3 top b1 sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XC4 top b2 sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XC5 top b2 sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XC6 top b2 sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XC7 top b2 sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XC8 top b3 sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XC9 top b3 sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XC10 top b3 sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XC11 top b3 sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XC12 top b3 sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XC13 top b3 sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XC14 top b3 sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
+XC15 top b3 sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
 
 * switches, one narrow finger each
 * a few kohm is far below a unit's 600 kohm at 6 MHz, and the small channel keeps the charge kicked into the shaper at a code change small

@@ -1,52 +1,138 @@
-.subckt preamp in inj out fb vbn vbnc vbp vbpc vdda vss
+.subckt preamp in inj out fb code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vbn vbnc vbp vbpc vdda vss
 
 * input device
 * wide lvt device near weak inversion, sized for series and 1/f noise at 5 pF
 XM1 fold in vdda vdda sky130_fd_pr__pfet_01v8_lvt L=0.7 W=500 nf=40 ad=72.5 as=72.5 pd=511.6 ps=511.6
-* folding sink, 18 copies of the local reference
-* long and strongly inverted to keep its noise current low
-XM2 fold sink_quiet vss vss sky130_fd_pr__nfet_01v8 L=10 W=54 nf=18 ad=7.83 as=7.83 pd=59.22 ps=59.22
 
-* folding mirror at 10 uA, its diode on the folding node
-* lvt, so the folding node sits high enough for the sink at 1.6 V
-XM3 fold fold vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4 gain fold vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* gain node sink, one copy of the local reference
-XM5 gain sink_quiet vss vss sky130_fd_pr__nfet_01v8 L=10 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* folding sink and cascode
+* 20 sink units, long and strongly inverted to keep their noise current low
+XM2 fold sink_quiet vss vss sky130_fd_pr__nfet_01v8 L=10 W=60 nf=20 ad=8.7 as=8.7 pd=65.8 ps=65.8
+* two cascode units at 20 uA, lvt and short for a low saturation voltage and a fast folding node
+XM3 mirror cascode_gate fold vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* pmos mirror
+* it turns the cascode current around, so the amplifier stays inverting with a common-source output stage
+* two lvt units a side, so the mirror node leaves the folding cascode room at 1.6 V
+XM4 mirror mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM5 load_source mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* two lvt units, short for a low saturation voltage
+XM6 gain pcascode_gate load_source vdda sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16
+
+* gain node sink
+* a copy of the folding cascode
+XM7 gain cascode_gate gain_sink vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* two sink units, which set the cascode current
+XM8 gain_sink sink_quiet vss vss sky130_fd_pr__nfet_01v8 L=10 W=6 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output stage
-* narrow, to hold the gain node above the sink's saturation voltage
-XM6 out gain vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* four units, of which the shaper input resistor takes up to about 22 uA
-XM7 out vbp vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=64 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32
+* narrow and long, so its gate holds the gain node above the gain node cascode's compliance
+XM9 out gain vss vss sky130_fd_pr__nfet_01v8 L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* six units, of which the shaper input resistor takes up to about 22 uA
+XM10 out vbp vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=96 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48
 
 * miller compensation
+* 14 kohm, so the compensation zero lies in the left half-plane near 60 MHz
 XRZ gain zero vss sky130_fd_pr__res_high_po W=0.69 L=30
-XCC zero out sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+* about 260 fF, which keeps 55 degrees of margin with Cf up to 1.3 times its value
+XCC zero out sky130_fd_pr__cap_mim_m3_1 W=11.3 L=11.3
 
-* local sink reference, one cascoded unit
+* local sink and cascode reference
 * vbn and vbnc are left unconnected, because the sinks need a strongly inverted and filtered gate
-XM8 cascode vbp vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=16 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM9 sink vbpc cascode vdda sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM10 sink sink vss vss sky130_fd_pr__nfet_01v8 L=10 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* gate filter near 7 kHz
-* the sinks repeat their gate noise 19 times over, so the shared reference is filtered here
-XM11 filter vss sink vdda sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM12 sink_quiet vss filter vdda sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM13 vss sink_quiet vss vss sky130_fd_pr__nfet_01v8 L=5 W=100 nf=20 ad=14.5 as=14.5 pd=105.8 ps=105.8
+* one unit with no cascode, since the resistor leaves it only 0.3 V at 1.6 V
+XM11 cascode_raw vbp vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=16 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 20 kohm at 10 uA lifts the cascode gate above the sink gate, leaving the sinks at least 0.1 V above saturation
+XRN1 cascode_raw rn1 vss sky130_fd_pr__res_high_po W=1 L=30
+XRN2 rn1 sink vss sky130_fd_pr__res_high_po W=1 L=30
+* one sink unit as the diode
+XM12 sink sink vss vss sky130_fd_pr__nfet_01v8 L=10 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* feedback, 219 kohm and 250 fF
-XRF1 fb rf1 vss sky130_fd_pr__res_high_po W=0.69 L=57
-XRF2 rf1 rf2 vss sky130_fd_pr__res_high_po W=0.69 L=57
-XRF3 rf2 rf3 vss sky130_fd_pr__res_high_po W=0.69 L=57
-XRF4 rf3 rf4 vss sky130_fd_pr__res_high_po W=0.69 L=57
-XRF5 rf4 rf5 vss sky130_fd_pr__res_high_po W=0.69 L=57
-XRF6 rf5 rf6 vss sky130_fd_pr__res_high_po W=0.69 L=57
-XRF7 rf6 rf7 vss sky130_fd_pr__res_high_po W=0.69 L=57
-XRF8 rf7 in vss sky130_fd_pr__res_high_po W=0.69 L=57
-XCF in fb sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+* sink gate filter near 7 kHz
+* the sinks repeat their gate noise 22 times over, so the shared reference is filtered here
+XM13 filter vss sink vdda sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM14 sink_quiet vss filter vdda sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM15 vss sink_quiet vss vss sky130_fd_pr__nfet_01v8 L=5 W=100 nf=20 ad=14.5 as=14.5 pd=105.8 ps=105.8
 
-* injection capacitor, 200 fF
-XCINJ inj in sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85
+* cascode gate filter near 70 kHz
+* the folding cascode passes its gate noise to the input through the input device's output conductance
+XM16 cascode_gate vss cascode_raw vdda sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM17 vss cascode_gate vss vss sky130_fd_pr__nfet_01v8 L=5 W=20 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16
+
+* local pmos cascode gate
+* one mirror unit as the diode
+XM18 pdiode pdiode vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 25 kohm at 10 uA, leaving the mirror output at least 0.1 V above saturation
+XRP1 pdiode rp1 vss sky130_fd_pr__res_high_po W=1 L=38
+XRP2 rp1 pcascode_gate vss sky130_fd_pr__res_high_po W=1 L=38
+* one sink unit draws the current
+XM19 pcascode_gate sink_quiet vss vss sky130_fd_pr__nfet_01v8 L=10 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* feedback resistor, R1 in parallel with R2, from one 28.8 kohm unit
+* the code adds one unit to R2 a step, which trims RfCf along with the shaper arrays (about 0.3 of their
+* relative step), so the time over threshold keeps following the peaking time over the passive corners
+* R1, twelve units
+XR1_1 in r1_1 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR1_2 r1_1 r1_2 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR1_3 r1_2 r1_3 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR1_4 r1_3 r1_4 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR1_5 r1_4 r1_5 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR1_6 r1_5 r1_6 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR1_7 r1_6 r1_7 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR1_8 r1_7 r1_8 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR1_9 r1_8 r1_9 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR1_10 r1_9 r1_10 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR1_11 r1_10 r1_11 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR1_12 r1_11 fb vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+* R2, twelve fixed units from the input
+XR2_1 in r2_1 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR2_2 r2_1 r2_2 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR2_3 r2_2 r2_3 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR2_4 r2_3 r2_4 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR2_5 r2_4 r2_5 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR2_6 r2_5 r2_6 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR2_7 r2_6 r2_7 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR2_8 r2_7 r2_8 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR2_9 r2_8 r2_9 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR2_10 r2_9 r2_10 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR2_11 r2_10 r2_11 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XR2_12 r2_11 t8 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+* R2, binary segments toward the output, each shorted while its code bit is low
+* the switches sit where the output absorbs most of their channel charge, and R1 in parallel scales their
+* on-resistance down by about six, because at ss and 1.6 V they see only 0.95 V of gate drive
+XRS3_1 t8 s3_1 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XRS3_2 s3_1 s3_2 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XRS3_3 s3_2 s3_3 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XRS3_4 s3_3 s3_4 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XRS3_5 s3_4 s3_5 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XRS3_6 s3_5 s3_6 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XRS3_7 s3_6 s3_7 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XRS3_8 s3_7 t4 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XRS2_1 t4 s2_1 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XRS2_2 s2_1 s2_2 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XRS2_3 s2_2 s2_3 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XRS2_4 s2_3 t2 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XRS1_1 t2 s1_1 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XRS1_2 s1_1 t1 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+XRS0_1 t1 fb vss sky130_fd_pr__res_high_po W=0.69 L=59.9
+* wells on fb, the switches' own level, and half-size dummies from codeb take back the channel charge
+XSW3 t8 code3 t4 fb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDM3 t8 codeb3 t8 fb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSW2 t4 code2 t2 fb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDM2 t4 codeb2 t4 fb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSW1 t2 code1 t1 fb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDM1 t2 codeb1 t2 fb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSW0 t1 code0 fb fb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDM0 t1 codeb0 t1 fb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* feedback capacitor, five 53 fF units, and the 212 fF injection capacitor, four of the same unit
+* one unit for both keeps the test charge and the gain in ratio over the capacitor corner
+XCF1 in fb sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+XCF2 in fb sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+XCF3 in fb sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+XCF4 in fb sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+XCF5 in fb sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+XCINJ1 inj in sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+XCINJ2 inj in sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+XCINJ3 inj in sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+XCINJ4 inj in sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
 
 .ends preamp

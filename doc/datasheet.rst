@@ -47,6 +47,10 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacit
 capacitor from a 50 Ohm source with 1 ns edges. The charge is measured in each run by integrating that source's
 current.
 
+rst_n must be held low for at least 5 ms after the supply is valid, so that the HG baseline has settled within
+15 mV of vref before the calibration samples it. The powerup bench ramps the supply from 0 V in 1 us, holds rst_n
+low until 5.5 ms after the ramp and measures the settling time listed under Performance.
+
 Performance
 -----------
 

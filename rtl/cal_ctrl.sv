@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module cal_ctrl #(
-  parameter int TARGET = 31,
+  parameter int TARGET = 30,
   parameter int TOLERANCE = 2
 ) (
   input  logic       clk,
@@ -70,13 +70,13 @@ module cal_ctrl #(
       repeat_used <= 1'b0;
       kept        <= 4'b0000;
       started     <= 1'b0;
-      code        <= 4'b0000;
+      code        <= 4'b1111;
       cal_en      <= 1'b0;
       sample      <= 1'b0;
       cal_done    <= 1'b0;
       cal_fault   <= 1'b0;
     end else if (!cal_done) begin
-      // reset leaves the array at code 0, as the logic powers up, and the search starts at code 8
+      // reset holds every unit switched in, so no open plate can charge up before the search starts at code 8
       if (!started) begin
         started <= 1'b1;
         code    <= 4'b1000;

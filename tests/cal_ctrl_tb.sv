@@ -24,7 +24,7 @@ module cal_ctrl_tb;
   realtime released;
 
   function automatic real over_threshold_ns(input logic [3:0] trial_code);
-    return scale * 5.0 * (dut.TARGET + 0.5) * (0.62 + 0.066 * trial_code) / (0.62 + 0.066 * 6);
+    return scale * 5.0 * (dut.TARGET + 0.5) * (8.0 + trial_code) / (8.0 + 6.0);
   endfunction
 
   int  this_trial;
@@ -68,7 +68,7 @@ module cal_ctrl_tb;
     rst_n = 1'b0;
     #300;
     check("outputs known in reset", ^{code, cal_en, sample, cal_done, cal_fault} !== 1'bx);
-    check("reset state", code == 4'b0000 && !sample && !cal_done && !cal_fault && !cal_en);
+    check("reset state", code == 4'b1111 && !sample && !cal_done && !cal_fault && !cal_en);
     rst_n = 1'b1;
     released = $realtime;
     fork
@@ -160,7 +160,7 @@ module cal_ctrl_tb;
     #900;
     rst_n = 1'b0;
     #3;
-    check("reset clears the code", code == 4'b0000 && !cal_done);
+    check("reset sets every unit", code == 4'b1111 && !cal_done);
     rst_n = 1'b1;
     #40;
     check("search restarts at code 8", code == 4'b1000 && sample);

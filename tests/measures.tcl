@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Runs each deck in tests/cases and holds it to its "* expect:" lines.
 # "* kit: SECTION" loads that section of the kit's combined models first.
+# Then holds the mismatch summary to known tables of three samples.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
@@ -67,6 +68,34 @@ foreach path [lsort [glob -directory $cases *.sp]] {
 if {$count == 0} {
     puts "no test case found in $cases"
     exit 2
+}
+
+# mismatch summary: smallest and largest of two rows, then the misses, or error
+source [file join $root benches mismatch.tcl]
+set summary_cases {
+    mismatch_ascending.csv {{66.5 1 70.75 3} {9.5 1 10.75 3} {}}
+    mismatch_descending.csv {{66.5 3 70.75 1} {9.5 3 10.75 1} {}}
+    mismatch_misses.csv {{63.5 2 76.0 3} {10.25 1 11.5 3} {{1 cal_fault_mismatch 1} {2 peaking_mismatch 63.5} {3 peaking_mismatch 76.0} {3 hg_gain_mismatch 11.5}}}
+    mismatch_missing.csv error
+    mismatch_garbled.csv error
+    mismatch_nan.csv error
+    mismatch_no_header.csv error
+    mismatch_absent.csv error
+}
+set rows [sample_rows [read_file [file join $root benches mismatch.toml]]]
+foreach {name wanted} $summary_cases {
+    set status [catch {
+        set values [sample_values [read_file [file join $cases $name]] $rows 3]
+        list [extremes [dict get $values peaking_mismatch]] [extremes [dict get $values hg_gain_mismatch]] [misses $rows $values]
+    } result]
+    set got [expr {$status ? "error" : $result}]
+    incr count
+    if {$got ne $wanted} {
+        incr failures
+        puts "FAIL [file rootname $name]: got $got, wanted $wanted"
+    } else {
+        puts "pass [file rootname $name]"
+    }
 }
 puts "failures = $failures"
 exit [expr {$failures > 0}]
