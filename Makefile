@@ -27,21 +27,21 @@ check-corner:
 	@if ! grep -q '^name = "$(CORNER)"$$' $(LIMITS); then \
 	  echo "error: there is no corner $(CORNER); the corners are: $$(sed -n 's/^name = "\(.*\)"$$/\1/p' $(LIMITS) | tr '\n' ' ')" >&2; exit 2; fi
 
-channel: check-kit check-corner logic
+channel: check-kit check-corner logic layout
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 
 # the channel bench over the fixed mismatch seeds at tt; CI does not run it
 MISMATCH_SAMPLES ?= 30
 MISMATCH_JOBS ?= 3
 MISMATCH_OUT ?= build/mismatch
-peaking-mismatch: check-kit logic
+peaking-mismatch: check-kit logic layout
 	signoff sim benches/mismatch.toml channel --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)
 	tclsh benches/mismatch.tcl benches/mismatch.toml $(MISMATCH_OUT)/spec/values.csv $(MISMATCH_SAMPLES)
 
 # each block's loop bench and the channel at the four crossings of transistors, supply and passives; CI does not run it
 CROSSINGS := ss_cold_low ff_hot_1v6 ff_hot_high tt_hot_low
 CROSSING_BENCHES := preamp_loop shaper_loop gain_loop blh_loop channel
-crossings: check-kit logic
+crossings: check-kit logic layout
 	@mkdir -p build/crossings
 	@set -o pipefail; for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 3 --out build/crossings/$$corner \
@@ -59,10 +59,29 @@ test-measures: check-kit
 test-setup:
 	tclsh tests/setup.tcl
 
-signoff: check-kit logic
-	signoff run $(CONFIG)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: check-kit logic layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: test-setup test-logic test-measures signoff
 
 clean:
 	rm -rf build spec
+
+# preamplifier layout from the kit's device generators
+.PHONY: layout
+layout: check-kit build/layout/preamp.gds
+
+build/layout/preamp.gds: layout/preamp.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/$(PDK)/libs.tech/magic/$(PDK).magicrc $< < /dev/null > build/layout/magic.log 2>&1
+	@test -f $@ || { tail -n 20 build/layout/magic.log >&2; echo "error: $@ was not written" >&2; exit 1; }
+
+# layout picture for the documentation, committed with its generator
+PYTHON_EXE ?= python3
+.PHONY: plots
+plots: doc/preamp_layout.png
+
+doc/preamp_layout.png: build/layout/preamp.gds layout/preamp_png.py
+	$(PYTHON_EXE) layout/preamp_png.py $< $@
