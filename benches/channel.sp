@@ -6,7 +6,7 @@ laishape channel: calibration after reset release, then 30 fC and 300 fC pulses
 .include ../circuits/channel.spice
 .include fixture.spice
 
-.param trelease=0.5u tsmall=3.2u tlarge=4.2u vsmall=0.1415 vlarge=1.415
+.param trelease=0.5u tsmall=3.2u tlarge=4.2u vsmall=0.1373 vlarge=1.373
 
 * 200 MHz clock and reset, 100 ps edges through 50 ohm
 vclock clocks 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
@@ -15,7 +15,7 @@ rclock clocks clk 50
 vreset resets 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 {trelease} 0 {trelease+100p} {vdd})
 rreset resets rst_n 50
 
-* test charge: 141.5 mV then 1.415 V more on the 212 fF injection capacitor (30 and 300 fC), 1 ns edges
+* test charge: 137.3 mV then 1.373 V more on the injection capacitor, about 219 fF as drawn (30 and 300 fC), 1 ns edges
 vinject injects 0 pwl(0 0 {tsmall} 0 {tsmall+1n} {vsmall} {tlarge} {vsmall} {tlarge+1n} {vsmall+vlarge})
 rinject injects inj 50
 
@@ -46,7 +46,7 @@ echo "charge_fc = $&charge_fc"
 * 30 fC pulse
 meas tran hgbase avg v(hg) from=3.1u to=3.199u
 meas tran lgbase avg v(lg) from=3.1u to=3.199u
-meas tran tinject when v(inj)=0.0708 rise=1 from=3.19u
+meas tran tinject when v(inj)=0.0686 rise=1 from=3.19u
 meas tran hgpeak max v(hg) from=3.2u to=3.7u
 meas tran lgpeak max v(lg) from=3.2u to=3.7u
 meas tran thgpeak max_at v(hg) from=3.2u to=3.7u

@@ -13,11 +13,11 @@ rclock clocks clk 50
 vreset resets 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 {trelease} 0 {trelease+100p} {vdd})
 rreset resets rst_n 50
 
-* a staircase of steps on the 212 fF injection capacitor, each adding the next charge (10 fC per 47.2 mV)
+* a staircase of steps on the injection capacitor (about 219 fF as drawn), each adding the next charge (10 fC per 45.7 mV)
 vinject injects 0 pwl(0 0
-+ 3u 0 3.001u 0.0472  4u 0.0472 4.001u 0.1415  5u 0.1415 5.001u 0.283
-+ 6u 0.283 6.001u 0.4717  7u 0.4717 7.001u 0.7075  8u 0.7075 8.001u 0.9906
-+ 9u 0.9906 9.001u 1.4623  10u 1.4623 10.001u 2.4057  11u 2.4057 11.001u 3.8208)
++ 3u 0 3.001u 0.0457  4u 0.0457 4.001u 0.1372  5u 0.1372 5.001u 0.2745
++ 6u 0.2745 6.001u 0.4575  7u 0.4575 7.001u 0.6862  8u 0.6862 8.001u 0.9607
++ 9u 0.9607 9.001u 1.4181  10u 1.4181 10.001u 2.333  11u 2.333 11.001u 3.7054)
 rinject injects inj 50
 
 .include channel_pins.spice

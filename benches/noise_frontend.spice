@@ -7,7 +7,7 @@ vidle idle 0 0
 * shot noise of the 1 nA leakage, 2qI, as the thermal noise of 2kT/qI held at 27 C and blocked for dc
 rshot in shot 51.7meg temp=27
 cshot shot 0 1u
-vinject injects 0 dc 0 ac 1 pwl(0 0 0.3u 0 0.301u 0.1415)
+vinject injects 0 dc 0 ac 1 pwl(0 0 0.3u 0 0.301u 0.1373)
 rinject injects inj 50
 xfrontend in inj hg lg iref nbit0 nbit1 nbit2 nbit3 idle idle comp vplus vplus vdda vddd 0 frontend
 ccomp comp 0 5f

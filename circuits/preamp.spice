@@ -123,16 +123,17 @@ XDM1 t2 codeb1 t2 fb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29
 XSW0 t1 code0 fb fb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDM0 t1 codeb0 t1 fb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* feedback capacitor, five 53 fF units, and the 212 fF injection capacitor, four of the same unit
+* feedback capacitor, five 49 fF units, and the injection capacitor, four of the same unit
+* the drawn units and their wiring add about 3 fF each, which brings Cf to 265 fF
 * one unit for both keeps the test charge and the gain in ratio over the capacitor corner
-XCF1 in fb sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-XCF2 in fb sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-XCF3 in fb sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-XCF4 in fb sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-XCF5 in fb sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-XCINJ1 inj in sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-XCINJ2 inj in sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-XCINJ3 inj in sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
-XCINJ4 inj in sky130_fd_pr__cap_mim_m3_1 W=5.0 L=5.0
+XCF1 in fb sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
+XCF2 in fb sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
+XCF3 in fb sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
+XCF4 in fb sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
+XCF5 in fb sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
+XCINJ1 inj in sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
+XCINJ2 inj in sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
+XCINJ3 inj in sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
+XCINJ4 inj in sky130_fd_pr__cap_mim_m3_1 W=4.8 L=4.8
 
 .ends preamp

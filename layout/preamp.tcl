@@ -452,6 +452,7 @@ foreach {net x y} $code_pins {
 
 # cf (five units) and cinj (four) interleaved in one row, dummy units all around
 set cap_x0 218.0
+set cap_unit 4.8
 set cap_pitch 8.4
 set row_bottom 12.0
 set row_active 20.8
@@ -470,7 +471,7 @@ for {set c 0} {$c <= 10} {incr c} {
             set name XCINJ[incr cinj_count]
         }
         box values [grid $cx] [grid $cy] [grid $cx] [grid $cy]
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 5.0 l 5.0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $cap_unit l $cap_unit
         place $name $cx $cy 0 3.43
         if {[string match XCF* $name]} {
             paint_box metal4 [expr {$cx - 2.4}] [expr {$cy + 2.0}] [expr {$cx - 0.8}] [expr {$cy + 5.6}]
