@@ -2,8 +2,9 @@ laishape datasheet
 ==================
 
 laishape is one charge preamplifier and shaper channel with two outputs, HG at 10 mV/fC and LG at 2 mV/fC, which
-trims its shaping to a 70 ns peaking time after reset. Every figure here comes from the schematic (the
-preamplifier is not drawn yet), from the run named beside it.
+trims its shaping to a 70 ns peaking time after reset. The preamplifier is drawn and extracted (capacitance only),
+and the other blocks are simulated from their schematics with estimated wire loads. Each figure names the run
+that made it.
 
 Ports
 -----
@@ -19,7 +20,7 @@ Ports
      - detector node, preamplifier input
    * - inj
      - analog in
-     - top plate of the 200 fF test injection capacitor
+     - top plate of the test injection capacitor, four 49 fF units (about 219 fF as drawn)
    * - hg, lg
      - analog out
      - high-gain and low-gain outputs, each loaded by 1 pF in the benches
@@ -28,7 +29,7 @@ Ports
      - 10 uA reference current, sunk by the channel
    * - clk, rst_n
      - digital in
-     - 200 MHz clock, active-low reset
+     - 200 MHz clock, active-low reset, held low for at least 5 ms after the supply is valid
    * - cal_done, cal_fault
      - digital out
      - calibration status
@@ -49,13 +50,14 @@ current.
 
 rst_n must be held low for at least 5 ms after the supply is valid, so that the HG baseline has settled within
 15 mV of vref before the calibration samples it. The powerup bench ramps the supply from 0 V in 1 us, holds rst_n
-low until 5.5 ms after the ramp and measures the settling time listed under Performance.
+low until 5.5 ms after the ramp and measures the settling time listed under Performance. It then lets the
+calibration run, resets the channel once more, and compares the two codes.
 
 Performance
 -----------
 
-Each figure is from ``signoff sim signoff/laishape.toml BENCH --corner CORNER``, with the bench named in the first
-column.
+Each figure is from ``signoff run signoff/laishape.toml`` (commit of this datasheet), with the bench named in the
+first column, on the extracted preamplifier.
 
 .. list-table::
    :header-rows: 1
@@ -67,24 +69,34 @@ column.
      - ff_hot
    * - Peaking time after calibration, ns (channel)
      - 64.4 to 75.6
-     - 68.3
-     - 68.9
-     - 69.8
+     - 68.4
+     - 70.0
+     - 68.0
    * - Calibrated code (channel)
-     -
+     - 1 to 14 (project)
      - 5
+     - 1
+     - 12
+   * - cal_fault after the calibration (channel)
+     - 0 (project)
      - 0
-     - 15
+     - 0
+     - 0
    * - HG gain at 30 fC, mV/fC (channel)
      - 8.8 to 11.2
-     - 10.42
-     - 10.69
-     - 9.54
+     - 10.20
+     - 9.63
+     - 10.35
    * - LG gain at 30 fC, mV/fC (channel)
      - 1.76 to 2.24
-     - 2.10
-     - 2.22
-     - 1.88
+     - 2.07
+     - 2.01
+     - 2.06
+   * - Test charge measured, fC (channel)
+     - 
+     - 30.0
+     - 34.2
+     - 26.1
    * - Calibration time from reset release, us (channel)
      - at most 3
      - 2.009
@@ -92,66 +104,71 @@ column.
      - 2.009
    * - Supply power, mW (channel)
      - at most 6 at tt
-     - 2.74
-     - 2.42
-     - 3.07
+     - 2.85
+     - 
+     - 
    * - HG baseline shift over the calibration, mV (channel)
      - under 1 (design)
-     - 0.32
-     - 0.21
-     - 0.46
+     - 0.55
+     - 0.64
+     - 0.54
    * - HG baseline shift 1.4 us after a 300 fC overload, mV (channel)
      - under 1 (design)
-     - 0.56
-     - 0.46
+     - 0.57
+     - 0.47
      - 0.89
    * - ENC at 5 pF, estimated from .noise, e- rms (noise)
      - at most 1200
-     - 1018
-     - 988
-     - 1110
+     - 1079
+     - 1087
+     - 1128
    * - HG INL over 0 to 60 fC, % of full scale (linearity)
      - at most 1
-     - 0.20
-     - 0.27
-     - 0.08
+     - 0.18
+     - 0.03
+     - 0.12
    * - LG INL over 0 to 300 fC, % of full scale (linearity), stretch
      - at most 3
-     - 1.04
-     - 1.08
-     - 0.25
+     - 1.12
+     - 1.15
+     - 0.87
    * - HG baseline from vref, worst of 30 seeds, mV (baseline)
      - at most 15
-     - 3.23
-     -
-     -
-   * - HG within 15 mV after a supply ramp, ms (powerup)
+     - 4.70
+     - 
+     - 
+   * - HG within 15 mV of vref after a supply ramp, ms (powerup)
      - at most 5
      - 0.92
      - 1.48
      - 0.45
+   * - Code after power-up against code after a second reset (powerup)
+     - 0 (project)
+     - 0
+     - 0
+     - 0
    * - Preamplifier loop phase margin, deg (preamp_loop)
      - at least 45
-     - 68.1
-     - 74.7
-     - 59.4
+     - 67.2
+     - 70.1
+     - 57.4
    * - Shaper loop phase margin, deg (shaper_loop)
      - at least 45
-     - 79.2
-     - 84.5
-     - 74.7
+     - 80.0
+     - 84.8
+     - 75.8
    * - Gain-stage loop phase margin, deg (gain_loop)
      - at least 45
-     - 92.4
+     - 92.3
      - 95.4
-     - 90.9
+     - 90.8
    * - Baseline loop phase margin, deg (blh_loop)
      - at least 60
-     - 89.3
+     - 89.9
      - 89.4
-     - 89.0
+     - 90.3
    * - Baseline loop crossover, kHz (blh_loop)
-     -
+     - 
      - 0.85
      - 0.45
      - 1.41
@@ -161,17 +178,74 @@ are silent in transient. It integrates the HG output noise from 1 kHz to 1 GHz, 
 detector leakage, at the code that the calibration picks at that corner, and divides by the gain that the same
 bench measures.
 
+The test charge enters through the drawn injection capacitor, so it follows the capacitor corner, and every gain is
+taken per charge measured from the source current. A detector's charge sees the same Cf, so its gain is the one
+listed.
+
+Preamplifier layout
+-------------------
+
+.. image:: preamp_layout.png
+
+The picture is made by ``make plots`` (layout/preamp_png.py) from the layout that layout/preamp.tcl draws. From
+``signoff run signoff/preamp.toml``: 37,210 um2 (about 314 by 119 um), no DRC error in the kit's KLayout deck or
+in Magic's full rules, an LVS match in netgen, and a preamplifier loop phase margin of 66.2, 70.5 and 50.5 degrees
+at tt, ss_cold and ff_hot on the extracted netlist, with the 5 pF detector and the shaper's input resistor as load.
+Cf and the injection capacitor are one row of nine interleaved units with dummies all round, the 39 resistor units
+lie side by side with a dummy at each end, and the sinks and the PMOS mirror are matched groups with dummy
+fingers.
+
 Calibration
 -----------
 
 After rst_n rises, two clock cycles synchronise the reset, and cal_ctrl runs five trials of 80 cycles: four
 successive-approximation trials from code 8 and one check trial at the final code. In each trial the code is set,
 the comparator samples the HG baseline for 15 cycles, the sampling capacitor's bottom plate steps to vthstep
-(0.1 V, 20% of the calibration pulse), and calinj injects 5 uA for two cycles (50 fC). The synchronised comparator
-output is counted, and a count above 31 clears the trial bit. The check trial must count within 2 of 31. A trial
-whose comparator is high before the injection, never rises or never falls, or a check trial out of tolerance, is
-repeated once in the whole calibration, and a second failure sets cal_fault. cal_done rises after 2.01 us (2.41 us
-with the repeat), the code is held and the logic's clock is gated off.
+(0.1 V, about 20% of the calibration pulse), and calinj injects 5 uA for two cycles (50 fC). The synchronised
+comparator output is counted, and a count above 29 clears the trial bit. The check trial must count within 2 of
+29. A trial whose comparator is high before the injection, never rises or never falls, or a check trial out of
+tolerance, is repeated once in the whole calibration, and a second failure sets cal_fault. cal_done rises after
+2.01 us (2.41 us with the repeat), the code is held and the logic's clock is gated off. While rst_n is low the
+code is 15.
 
-The array covers 0.62 to 1.61 of the nominal capacitance. At ss_cold and ff_hot the calibration ends at code 0 and
-code 15, each within 1.5% of 70 ns, so the range has little margin beyond these corners.
+The code sets the three capacitor arrays and the preamplifier's feedback resistor together. Each array is 8 fixed
+and 15 switched units of 46.8 fF, 0.57 to 1.64 of its capacitance at code 6. Rf is R1 (345.6 kOhm) in parallel
+with R2, which is 12 plus code units of 28.8 kOhm, so Rf runs from 173 to 239 kOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Code
+     - Peaking time (ns)
+   * - tt
+     - 5
+     - 68.4
+   * - ss_cold
+     - 1
+     - 70.0
+   * - ff_hot
+     - 12
+     - 68.0
+   * - ss, 1.6 V, 0 C, passives low
+     - 14
+     - 66.5
+   * - ff, 1.6 V, 70 C, passives low
+     - 12
+     - 68.4
+   * - ff, 2.0 V, 70 C, passives high
+     - 1
+     - 74.8
+   * - tt, 1.8 V, 70 C, passives low
+     - 13
+     - 69.1
+
+The crossings are from ``make crossings`` (benches/crossings.toml), where every row is also met. The mismatch run
+of the channel bench is described in the design notes.
+
+Open items
+----------
+
+The real-number model with its agreement row, the self-checking logic bench and the reset test under signoff, the
+OpenROAD flow of cal_ctrl, and two of the planted faults are not built yet. signoff/pending lists each with its
+reason.

@@ -2,16 +2,31 @@ Design notes
 ============
 
 These notes record where the circuit departs from the architecture, and each design failure met while building
-it, with its cause and fix. Figures are from the schematic, run with ``signoff sim`` at the corner named.
+it, with its cause and fix. Figures are from ``signoff sim`` or ``signoff run`` at the corner named, with the
+extracted preamplifier and the other blocks as schematics unless a figure says otherwise.
 
 Departures from the architecture
 --------------------------------
 
 Preamplifier
-   Two stages instead of one. The shaper's input resistor loads the output, and a single folded-cascode stage
-   reached only 40 to 45 dB into it, which lost 10 to 20% of the charge into the 5 pF detector. The lvt PMOS
-   input folds into a small PMOS mirror, and an NMOS common-source stage with Miller compensation follows. The
-   folding sink runs from a local, filtered reference rather than from vbn, whose noise it multiplied.
+   A folded cascode followed by a second stage. The shaper's input resistor loads the output, and a single
+   folded-cascode stage reached only 40 to 45 dB into it, which lost 10 to 20% of the charge into the 5 pF
+   detector. The lvt PMOS input folds into an NMOS common-gate device whose gate comes from a local reference 20
+   kOhm above the sink reference, so the folding node sits near 0.6 V at every corner. An lvt PMOS mirror turns
+   the cascode current around onto a cascoded high-impedance node, which keeps the amplifier inverting ahead of
+   the NMOS common-source output stage with Miller compensation. The sinks run from a local, filtered reference
+   rather than from vbn, whose noise they multiplied. The block draws about 300 uA.
+
+Trim
+   One code trims the three capacitor arrays and Rf together. Rf is R1 (twelve units of 28.8 kOhm) in parallel
+   with R2 (twelve fixed units and binary segments of 1, 2, 4 and 8 units, each shorted by a PMOS switch while its
+   bit is low), so RfCf moves by about 0.3 of the shaper's relative step. Trimming the shaper alone let the
+   preamplifier's tail set the time over threshold, and trimming the whole shaping by one factor left the gain
+   following Cf, which moves by 13% with the capacitor corner (see the attempts below). Each array is 8 fixed and
+   15 switched units of one 46.8 fF capacitor, 0.57 to 1.64 of the capacitance at code 6. Cf and the injection
+   capacitor are 5 and 4 units of one 53 fF capacitor, so the injection capacitor is 212 fF and the benches drive
+   it with 141.5 mV for 30 fC. The target count is 30. Reset holds code 15, so that no open unit can charge up
+   before the search.
 
 Shaper
    The shunt capacitor is two capacitor arrays in parallel and the bridging capacitor one, so C1 = 2 C2. With
@@ -42,9 +57,8 @@ Bias
 Calibration
    The threshold is 20% of the calibration pulse, not 40%. At 40% the pulse's amplitude, which falls as the shaper
    slows, nearly cancelled the widening of the pulse, and the count moved one cycle for two codes. The target
-   count is 31, read off a code sweep of the channel at each corner (the time over threshold of the
-   comparator output against the code, and a search of every clock phase). Reset leaves the arrays at code 0 and
-   sample low, and the search sets code 8 on its first cycle.
+   count of 30 was placed from channel runs at each corner. Reset holds the arrays at code 15 with sample low,
+   and the search sets code 8 on its first cycle.
 
 Design failures
 ---------------
@@ -147,6 +161,208 @@ Design failures
    * - benches
      - ngspice runs the logic for one analysis only, so the noise deck failed after its calibration transient.
      - The noise bench is a command that runs the calibration and the noise in two decks.
+   * - preamp
+     - A folding cascode draining straight into the high-impedance node, ahead of an inverting output stage, made
+       the amplifier non-inverting, so Cf would have given positive feedback.
+     - An lvt PMOS mirror turns the cascode current around.
+   * - preamp
+     - A regular-Vt PMOS mirror (|Vt| near 1.08 V at ss and 0 C) held the mirror node at 0.42 V and put the folding
+       cascode into triode.
+     - lvt mirror devices.
+   * - preamp
+     - A cascode gate taken from the sink reference held the folding node at 0.41 to 0.49 V, with the sinks 15 to
+       35 mV into triode.
+     - 20 kOhm lift on the reference column, filtered near 70 kHz.
+   * - preamp
+     - The gain-node cascode went 12 to 27 mV into triode at ff.
+     - Output stage W=3 L=1 and a load of six units.
+   * - preamp
+     - With the old 8 um Miller capacitor the margin fell to 36 to 44 degrees.
+     - 11.3 um capacitor (about 260 fF).
+   * - capdac
+     - The grounded arrays' open units floated up with node a during a supply ramp and kicked HG by up to 420 mV
+       when first switched in, so the first calibration after power-up picked code 7 against 5.
+     - Reset holds code 15, every unit switched in.
+   * - benches
+     - ngspice computes the operating point with the logic's outputs low (code 0), so the reset edge at 5 ns
+       switched every unit and Rf segment and left HG 1.3 mV off when the channel bench took its baseline.
+     - Reset release at 0.5 us in the channel bench.
+   * - shaper
+     - Ra 8% longer to centre the gain slowed the pulse, and the calibration then settled near 74 ns.
+     - Ra kept, Cf and Rf scaled together instead.
+   * - preamp layout
+     - Magic read old .mag files from its working folder in place of newly generated cells.
+     - The script deletes them, and the Makefile clears build/layout first.
+   * - preamp layout
+     - Guard-ring contacts on two adjacent sides came too close at the corners, and the open ring corners left
+       notches where rails met them.
+     - Ring contacts on two opposite sides, with plain metal painted on the others.
+   * - preamp layout
+     - A misplaced bridge between two guard rings shorted cascode_gate to vss (LVS dropped XM17 as a shorted
+       device), and a moved n-well tap later shorted fb to t1.
+     - Coordinates fixed, and the script refuses to write the layout when two metal2 risers of different nets
+       come too close.
+   * - preamp layout
+     - The first drawing left 45.8 degrees of margin at ff_hot against 56.1 on the schematic.
+     - Cascodes, XM6, XM8 and the reference resistors moved beside the mirror, and the in and fb wires kept apart
+       (48.8 degrees).
+   * - preamp layout
+     - The drawn Cf came out 7% large (about 2.6 fF a unit from Magic's MIM extraction and 6 fF of wiring), which
+       cut the HG gain at ss_cold to 8.95 mV/fC and lengthened its peaking time to 74.7 ns.
+     - Cf units of 49 fF, so that the drawn Cf is 265 fF, with the target count moved to 29.
+
+Peaking-time budget
+-------------------
+
+The calibration fixes the count of clock cycles over threshold, not the peaking time, so the peaking time after
+calibration carries the terms below. Each is given as a share of 70 ns, against the row's 8%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Term
+     - Size
+     - Source
+   * - Code step
+     - 4.8% at ss_cold, 3.2% at tt, 2.1% at ff_hot
+     - Half a step of (8 + code), about 0.85 of it in peaking time, at the codes the corners land on (1, 5, 12).
+   * - Count step
+     - 2.4%
+     - Half of 5 ns of time over threshold, which moves the peaking time 0.68 times as much. The search keeps the
+       code whose count crosses the target, so the larger of this and the code step applies.
+   * - Switch kick
+     - about 1%
+     - All four Rf switches and the arrays switching at once moved HG by 10 mV (about 1 fC). A search step
+       switches one to three of them, and the comparator stores most of it with the baseline.
+   * - Offsets
+     - under 0.5%
+     - The comparator samples the settled baseline in every trial and stores its own offset (sigma 0.43 mV). The
+       baseline moves under 1 mV over the calibration, at 0.25 ns of peaking per mV.
+   * - Shape and threshold
+     - about 1.5%
+     - The share of Rf in the trim was chosen so that the pulse shape and the threshold's resistor corner cancel
+       over the corners. The channel runs at the calibrated codes span 68.1 to 70.0 ns.
+
+The linear sum at ss_cold is 7.8%. The channel runs land within 2.7% of 70 ns at every corner.
+
+Crossings
+---------
+
+``make crossings`` runs the four loop benches and the channel bench at the crossings of transistors, supply and
+passives, from benches/crossings.toml, which adds them as corners to signoff/laishape.toml. The run below had the
+extracted preamplifier. Every row is met at each crossing, and the code stays within 1 to 14.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Peaking (ns)
+     - HG (mV/fC)
+     - LG (mV/fC)
+     - Phase margin, preamp / shaper / gain / baseline (deg)
+   * - ss, 1.6 V, 0 C, passives low
+     - 14
+     - 66.5
+     - 9.88
+     - 1.95
+     - 63.2 / 76.7 / 89.5 / 89.6
+   * - ff, 1.6 V, 70 C, passives low
+     - 12
+     - 68.4
+     - 10.36
+     - 2.06
+     - 58.7 / 75.8 / 91.2 / 88.2
+   * - ff, 2.0 V, 70 C, passives high
+     - 1
+     - 74.8
+     - 9.61
+     - 2.01
+     - 67.3 / 82.6 / 95.4 / 89.0
+   * - tt, 1.8 V, 70 C, passives low
+     - 13
+     - 69.1
+     - 10.17
+     - 2.02
+     - 57.8 / 75.6 / 90.5 / 89.3
+
+Before the trim included Rf, the same crossings ended at code 0 or 15, with 64.43 ns at ss and low passives and an
+LG gain of 2.25 mV/fC at ff with high passives.
+
+Preamplifier headroom
+---------------------
+
+Margin of Vds over Vdsat (V) of the devices in the signal path, from an operating-point deck with the preamplifier
+loop closed and loaded by the shaper, on the schematic. The input node sits at 0.97 V at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - ss_cold
+     - ss, low passives
+     - ff, 1.6 V
+     - ff, high passives
+     - tt, 70 C
+     - tt
+     - ff_hot
+   * - XM1 input
+     - 0.917
+     - 0.966
+     - 0.850
+     - 1.188
+     - 1.057
+     - 1.087
+     - 1.242
+   * - XM2 folding sink
+     - 0.175
+     - 0.125
+     - 0.124
+     - 0.185
+     - 0.115
+     - 0.159
+     - 0.131
+   * - XM3 folding cascode
+     - 0.173
+     - 0.219
+     - 0.395
+     - 0.732
+     - 0.510
+     - 0.474
+     - 0.783
+   * - XM5 mirror output
+     - 0.166
+     - 0.110
+     - 0.114
+     - 0.197
+     - 0.120
+     - 0.154
+     - 0.135
+   * - XM6 PMOS cascode
+     - 0.204
+     - 0.275
+     - 0.259
+     - 0.589
+     - 0.457
+     - 0.438
+     - 0.683
+   * - XM7 gain-node cascode
+     - 0.298
+     - 0.330
+     - 0.172
+     - 0.107
+     - 0.183
+     - 0.228
+     - 0.128
+   * - XM9 output
+     - 0.680
+     - 0.692
+     - 0.954
+     - 1.362
+     - 1.073
+     - 1.020
+     - 1.385
 
 Attempts on the ENC row
 -----------------------
@@ -158,13 +374,30 @@ Attempts on the ENC row
 3. Gain-stage roll-off at 19 MHz (0.4 pF), shaper resistors cut to 0.78, K 0.96, divider 4.3:1: ENC 1018, 988 and
    1110 e- at tt, ss_cold and ff_hot. Kept.
 
+Attempts on the trim
+--------------------
+
+Each attempt was judged by a sweep of the frontend at fixed shaping (scratch decks under build/, schematic) at tt, ss_cold,
+ff_hot and the four crossings, with the calibration placed where the time over threshold meets its target at tt
+for 70 ns.
+
+1. Shaper arrays alone, over a wider range: the calibrated peaking time at ss_cold fell to 63.5 ns and its LG gain
+   rose to 2.30 mV/fC, because the count follows the untrimmed RfCf tail. Not kept.
+2. Cf trimmed with the arrays, as its square root or in proportion: peaking within 65.6 to 76.0 ns everywhere, but
+   LG at ss_cold 2.31 to 2.33 mV/fC, because the gain then follows Cf. Not kept.
+3. Rf trimmed by bypass switches in series: at ss and 1.6 V the switches see 0.95 V of gate drive, so their
+   on-resistance (15 to 96 kOhm for a small device) made Rf non-monotonic in the code. Not kept.
+4. Rf as R1 in parallel with a coded R2, about 0.3 of the arrays' relative step: peaking 70.6, 73.4 and 71.1 ns
+   and LG 2.08, 1.99 and 2.07 mV/fC at tt, ss_cold and ff_hot with codes 6, 2 and 14. Kept.
+
 Run time
 --------
 
-CPU time of each bench at tt, from ``signoff sim`` with one ngspice thread: channel 226 s, linearity 329 s, noise
-111 s (two decks), powerup 162 s, preamp_loop 1.6 s, shaper_loop 3.0 s, gain_loop 3.4 s, blh_loop 3.6 s. The
-baseline bench runs 30 mismatch samples of a 300 ns transient. The powerup and baseline benches keep the clock
-static with reset held, and powerup bounds its step to 100 ns over 8 ms, as DR7 asks.
+CPU time of each bench at tt, from ``signoff sim`` with one ngspice thread, as measured on the first schematic
+channel: channel 226 s, linearity 329 s, noise 111 s (two decks), powerup 162 s, preamp_loop 1.6 s, shaper_loop
+3.0 s, gain_loop 3.4 s, blh_loop 3.6 s. These were not measured again bench by bench after the preamplifier was
+drawn and the powerup bench gained its two calibrations. The baseline bench runs 30 mismatch samples of a 300 ns
+transient. The powerup bench keeps the clock static with reset held until 100 ns before the first release and
+bounds its step to 100 ns, as DR7 asks, and the baseline bench holds reset throughout.
 
-The whole of ``.ci/run`` on a fresh clone with an empty HOME took 4 min 58 s on 8 cores (29 min of CPU), and
-ended SIGNOFF OPEN with only the rows of signoff/pending open.
+CI_TIME_PLACEHOLDER

@@ -4,6 +4,8 @@ Design review
 The architecture was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases through it and reported faults that they could show. Each
 finding below was checked by recomputing it, and the architecture was changed as shown. No requirement was eased.
+DR9 to DR18 come from a second reading of the plan and the specification, from the channel as first built, and
+from a review of the trim and preamplifier change by a reviewer who had no part in it.
 
 .. list-table::
    :header-rows: 1
@@ -69,3 +71,75 @@ finding below was checked by recomputing it, and the architecture was changed as
        per calibration. The worst case is 2.42 us.
      - ``make test-logic``: a hit during the search ends in cal_fault after one repeat, a hit during the check
        trial is repeated and passes, both within 3 us; channel bench ``cal_done_us`` at every corner.
+   * - DR9
+     - The calibration trimmed only the shaper, while the time over threshold follows the preamplifier's untrimmed
+       RfCf tail more than the shaper. At ss_cold and ff_hot the search ended at code 0 and 15 with cal_fault low,
+       and at the crossings the peaking time reached 64.43 ns and the LG gain 2.25 mV/fC. A wider array alone moved
+       the calibrated peaking time at ss_cold to 63.5 ns and its LG gain to 2.30 mV/fC.
+     - blocker
+     - The code trims Rf too. Rf is R1 in parallel with R2, whose binary segments follow the arrays, so RfCf moves
+       by about 0.3 of the shaper's relative step. The arrays are 8 fixed and 15 switched units of one 46.8 fF
+       capacitor. The channel bench's fault flag has a row (at most 0) and its code a row (1 to 14) at every corner.
+     - channel bench ``peaking_ns``, ``code`` and ``fault`` at every corner, ``make crossings``.
+   * - DR10
+     - Reset could be released before the HG baseline had settled, and no bench calibrated after a supply ramp.
+       Such a bench found that the open units of the grounded arrays charged up during the ramp and kicked HG by up
+       to 420 mV when first switched in, so the first calibration picked code 7 against 5 after a second reset.
+     - major
+     - rst_n must stay low for 5 ms after the supply is valid. Reset holds every array unit switched in (code 15).
+       The powerup bench releases reset at 5.5 ms and again after a second reset, and compares the two codes.
+     - powerup bench ``code_difference`` and ``powerup_fault`` at every corner.
+   * - DR11
+     - A signed baseline figure passed its max with any negative offset. The INL's full-scale divisor could also be
+       negative, so a falling output gave a negative INL.
+     - major
+     - Every figure that could pass by its sign is a magnitude per sample. The INL divides by the magnitude of the
+       full scale.
+     - ``make test-measures``: a case with a negative error larger than the positive one, and an inverted output.
+   * - DR12
+     - Baseline and comparator offsets were missing from the peaking-time budget, and the corner runs carry no
+       mismatch.
+     - major
+     - The comparator samples the settled baseline in every trial and stores its own offset, so only the drift
+       within a trial remains (0.25 ns of peaking per mV). The budget is in the design notes, and
+       ``make peaking-mismatch`` runs the channel bench over the 30 seeds.
+     - ``make peaking-mismatch``, recorded in the design notes.
+   * - DR13
+     - The threshold (100 uA into res_high_po) and the calibration pulse (a fixed charge on Cf) do not track, so the
+       threshold runs from 14% to 26% of the pulse over the corners.
+     - blocker
+     - The share of Rf in the trim was chosen where the threshold's resistor corner and the pulse-shape change
+       cancel, which a sweep of that share at each corner located (design notes).
+     - channel bench ``peaking_ns`` at every corner, ``make crossings``.
+   * - DR14
+     - Rf bypass switches at the input node see 0.95 V of gate drive at ss and 1.6 V, so their on-resistance made
+       the trim non-monotonic, and a switch with a low enough on-resistance would kick tens of fC into the input.
+     - blocker
+     - The switched segments are in R2, which lies in parallel with R1, so a switch's on-resistance counts at about
+       a sixth. They sit at the output end, in one n-well on fb, with half-size dummies from the inverted code.
+     - channel bench at every corner, ``cal_shift_mv``.
+   * - DR15
+     - The peaking budget left out the count's 5 ns step and the switches' kick, which lands at the end of the
+       sample phase.
+     - major
+     - The budget was recomputed with simulated figures, and the target count of 30 was placed from the channel
+       runs at each corner.
+     - channel bench at every corner, ``make peaking-mismatch``.
+   * - DR16
+     - Cf moves by about 13% with the capacitor corner, not 7.7%. The claim that the bench hides this does not hold,
+       because the channel bench measures the injected charge from the source current.
+     - minor
+     - Cf and the injection capacitor are one 53 fF unit, and the datasheet gives the gain per measured charge.
+     - channel bench ``hg_gain_mv_fc`` and ``charge_fc`` at every corner.
+   * - DR17
+     - The preamplifier folded the input current into a PMOS diode, with no common-gate device in the signal path.
+     - major
+     - Folded cascode restored with local gate references, a mirror to keep the amplifier inverting, and a cascoded
+       load.
+     - preamp_loop at every corner and crossing, design notes.
+   * - DR18
+     - The powerup bench measured settling against HG's own final value, while the row asks for HG within 15 mV of
+       vref.
+     - minor
+     - The bench measures against vref in the same run.
+     - powerup bench ``settle_ms`` at every corner.

@@ -25,37 +25,45 @@ is the CR stage. A second-order multiple-feedback ("bridged-T") shaper follows, 
 MIM arrays; its output is LG. A non-inverting gain stage gives HG. A DC re-balancing integrator (blh), whose input
 resistance is a long-channel PMOS in weak inversion, holds the HG baseline on vref through the shaper's
 non-inverting input. After reset, cal_ctrl injects 50 fC, counts the clock cycles in which HG stays above its
-sampled baseline plus vthstep, and searches the array code by successive approximation.
+sampled baseline plus vthstep, and searches the code by successive approximation. The code sets the shaper's
+arrays and, with a smaller share, the preamplifier's feedback resistor, so that the time over threshold follows the
+peaking time over the passive corners.
 
 ## Results
 
-Schematic figures, each from `signoff sim signoff/laishape.toml BENCH --corner CORNER` on the committed circuits
-(the preamplifier is not drawn yet). The [datasheet](doc/datasheet.rst) lists every figure with its run.
+From `signoff run signoff/laishape.toml` on the committed sources, with the preamplifier drawn and extracted
+(capacitance only) and the other blocks as schematics. The [datasheet](doc/datasheet.rst) lists every figure with
+its run, and the [design notes](doc/design_notes.rst) hold the crossings, the mismatch run and the trim budget.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Peaking time after calibration (ns) | 64.4 to 75.6 | 68.3 | 68.9 | 69.8 |
-| HG gain at 30 fC (mV/fC) | 8.8 to 11.2 | 10.42 | 10.69 | 9.54 |
-| LG gain at 30 fC (mV/fC) | 1.76 to 2.24 | 2.10 | 2.22 | 1.88 |
-| ENC at 5 pF, from .noise (e- rms) | at most 1200 | 1018 | 988 | 1110 |
-| HG INL, 0 to 60 fC (%) | at most 1 | 0.20 | 0.27 | 0.08 |
-| Calibration time (us) | at most 3 | 2.009 | 2.009 | 2.009 |
-| Supply power (mW) | at most 6 at tt | 2.74 | 2.42 | 3.07 |
-| HG baseline, worst of 30 seeds (mV) | at most 15 | 3.23 | | |
-| Start-up after a supply ramp (ms) | at most 5 | 0.92 | 1.48 | 0.45 |
-| Phase margin, preamp / shaper / gain (deg) | at least 45 | 68 / 79 / 92 | 75 / 84 / 95 | 59 / 75 / 91 |
-| Phase margin, baseline loop (deg) | at least 60 | 89 | 89 | 89 |
-| LG INL, 0 to 300 fC (%), stretch | at most 3 | 1.04 | 1.08 | 0.25 |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Peaking time after calibration (ns) | 64.4 to 75.6 | 68.4 | 70.0 | 68.0 | extracted preamplifier |
+| Calibrated code | 1 to 14 | 5 | 1 | 12 | extracted preamplifier |
+| HG gain at 30 fC (mV/fC) | 8.8 to 11.2 | 10.20 | 9.63 | 10.35 | extracted preamplifier |
+| LG gain at 30 fC (mV/fC) | 1.76 to 2.24 | 2.07 | 2.01 | 2.06 | extracted preamplifier |
+| ENC at 5 pF, from .noise (e- rms) | at most 1200 | 1079 | 1087 | 1128 | extracted preamplifier |
+| HG INL, 0 to 60 fC (%) | at most 1 | 0.18 | 0.03 | 0.12 | extracted preamplifier |
+| Calibration time (us) | at most 3 | 2.009 | 2.009 | 2.009 | extracted preamplifier |
+| Supply power (mW) | at most 6 at tt | 2.85 | | | extracted preamplifier |
+| HG baseline, worst of 30 seeds (mV) | at most 15 | 4.70 | | | extracted preamplifier |
+| Start-up after a supply ramp (ms) | at most 5 | 0.92 | 1.48 | 0.45 | extracted preamplifier |
+| Phase margin, preamp / shaper / gain (deg) | at least 45 | 67 / 80 / 92 | 70 / 85 / 95 | 57 / 76 / 91 | extracted preamplifier |
+| Phase margin, baseline loop (deg) | at least 60 | 90 | 89 | 90 | extracted preamplifier |
+| Preamplifier alone, phase margin (deg) | at least 45 | 66.2 | 70.5 | 50.5 | extracted preamplifier |
+| LG INL, 0 to 300 fC (%), stretch | at most 3 | 1.12 | 1.15 | 0.87 | extracted preamplifier |
 
-What is not built yet stands in [signoff/pending](signoff/pending): the drawn preamplifier, the real-number model,
-the logic bench and flow, and the remaining planted faults.
+The preamplifier alone is signed off by `signoff run signoff/preamp.toml`: no DRC error, an LVS match and its
+phase-margin row on the extracted netlist. What is not built yet stands in [signoff/pending](signoff/pending): the
+real-number model, the logic bench and flow, and two of the planted faults.
 
 ## Use
 
 Two commands do the whole set-up on a fresh machine with the EDA tools and the kit under `$PDK_ROOT`:
 
     make channel    # builds the logic and runs the channel bench at tt (CORNER=ss_cold or ff_hot for the others)
-    make test       # the project's tests, then signoff run on signoff/laishape.toml
+    make test       # the project's tests, the preamplifier layout, then signoff run on each configuration
+    make crossings  # the loop and channel benches at the four crossings (not in CI)
+    make peaking-mismatch  # the channel bench over the 30 mismatch seeds (not in CI)
 
 The project needs the `signoff` command, which judges every row of the specification over the corners and the
 mismatch run. Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -66,7 +74,8 @@ mismatch run. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 |---|---|
 | circuits/ | one SPICE subcircuit per block; leaf blocks bias, preamp, calinj, opamp, capdac, comparator, blh; parents shaper, gain, frontend, channel; cal_ctrl, the logic inside ngspice |
 | rtl/ | cal_ctrl.sv and its wrapper for ngspice's d_cosim |
-| benches/ | ngspice decks, one for each bench of signoff/laishape.toml, and the noise bench's script |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| benches/ | ngspice decks, one for each bench of the configurations, the noise bench's script, and the configurations of the crossings and the mismatch run |
+| layout/ | the preamplifier's Magic script and the script of its picture |
+| signoff/ | the sign-off configurations of the channel and of the drawn preamplifier, the locked limits and the pending list |
 | tests/ | the logic's Icarus test, the measurement tests and their cases, the set-up test and the planted faults |
 | doc/ | datasheet, design review, design notes |
