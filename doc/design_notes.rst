@@ -290,6 +290,39 @@ extracted preamplifier. Every row is met at each crossing, and the code stays wi
 Before the trim included Rf, the same crossings ended at code 0 or 15, with 64.43 ns at ss and low passives and an
 LG gain of 2.25 mV/fC at ff with high passives.
 
+Mismatch
+--------
+
+``make peaking-mismatch`` runs the channel bench over the 30 fixed mismatch seeds at tt (benches/mismatch.toml,
+with the extracted preamplifier) and prints each sample and the worst of each figure. Every sample meets every row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Smallest
+     - Largest
+     - Limit
+   * - Peaking time (ns)
+     - 67.7 (sample 28)
+     - 73.9 (sample 7)
+     - 64.4 to 75.6
+   * - HG gain (mV/fC)
+     - 9.65 (sample 6)
+     - 10.27 (sample 9)
+     - 8.8 to 11.2
+   * - Code
+     - 5
+     - 7
+     - 1 to 14
+   * - cal_fault
+     - 0
+     - 0
+     - 0
+
+The spread of 6.2 ns comes mostly from the code step: samples at code 7 sit near 73 ns and samples at code 5 near
+68 ns, because the count at the boundary between two codes moves with the comparator's and the baseline's offsets.
+
 Preamplifier headroom
 ---------------------
 
