@@ -326,8 +326,9 @@ The spread of 6.2 ns comes mostly from the code step: samples at code 7 sit near
 Preamplifier headroom
 ---------------------
 
-Margin of Vds over Vdsat (V) of the devices in the signal path, from an operating-point deck with the preamplifier
-loop closed and loaded by the shaper, on the schematic. The input node sits at 0.97 V at ss_cold.
+Margin of Vds over Vdsat (V) of the devices in the signal path, from a scratch operating-point deck (not
+committed) with the preamplifier loop closed and loaded by the shaper, on the schematic with the feedback network
+as it was before the trim reached Rf. The input node sits at 0.97 V at ss_cold.
 
 .. list-table::
    :header-rows: 1

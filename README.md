@@ -66,7 +66,9 @@ Two commands do the whole set-up on a fresh machine with the EDA tools and the k
     make peaking-mismatch  # the channel bench over the 30 mismatch seeds (not in CI)
 
 The project needs the `signoff` command, which judges every row of the specification over the corners and the
-mismatch run. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+mismatch run. `make test` runs it on each configuration in signoff/, and each run's last line is its verdict: only
+SIGNOFF PASS is signed off. The channel's configuration ends SIGNOFF OPEN while signoff/pending holds rows, and the
+drawn preamplifier's ends SIGNOFF PASS.
 
 ## Layout of the repository
 
