@@ -20,14 +20,14 @@ vloop loop_y loop_x dc 0 ac 1
 iloop 0 loop_x dc 0 ac 0
 
 * shaper input resistor into its virtual ground, held at vref
-xra1 loop_x ra1 0 sky130_fd_pr__res_high_po W=1 L=11.1
-xra2 ra1 ra2 0 sky130_fd_pr__res_high_po W=1 L=11.1
-xra3 ra2 ra3 0 sky130_fd_pr__res_high_po W=1 L=11.1
-xra4 ra3 ra4 0 sky130_fd_pr__res_high_po W=1 L=11.1
-xra5 ra4 ra5 0 sky130_fd_pr__res_high_po W=1 L=11.1
-xra6 ra5 ra6 0 sky130_fd_pr__res_high_po W=1 L=11.1
-xra7 ra6 ra7 0 sky130_fd_pr__res_high_po W=1 L=11.1
-xra8 ra7 virtual 0 sky130_fd_pr__res_high_po W=1 L=11.1
+xra1 loop_x ra1 0 sky130_fd_pr__res_high_po W=1 L=10.28
+xra2 ra1 ra2 0 sky130_fd_pr__res_high_po W=1 L=10.28
+xra3 ra2 ra3 0 sky130_fd_pr__res_high_po W=1 L=10.28
+xra4 ra3 ra4 0 sky130_fd_pr__res_high_po W=1 L=10.28
+xra5 ra4 ra5 0 sky130_fd_pr__res_high_po W=1 L=10.28
+xra6 ra5 ra6 0 sky130_fd_pr__res_high_po W=1 L=10.28
+xra7 ra6 ra7 0 sky130_fd_pr__res_high_po W=1 L=10.28
+xra8 ra7 virtual 0 sky130_fd_pr__res_high_po W=1 L=10.28
 evirtual held 0 vref 0 1
 rvirtual held virtual 100
 cvirtual virtual 0 1u

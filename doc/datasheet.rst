@@ -189,7 +189,7 @@ Preamplifier layout
 
 The picture is made by ``make plots`` (layout/preamp_png.py) from the layout that layout/preamp.tcl draws. From
 ``signoff run signoff/preamp.toml``: 37,210 um2 (about 314 by 119 um), no DRC error in the kit's KLayout deck or
-in Magic's full rules, an LVS match in netgen, and a preamplifier loop phase margin of 66.2, 70.5 and 50.5 degrees
+in Magic's full rules, an LVS match in netgen, and a preamplifier loop phase margin of 66.1, 70.9 and 48.0 degrees
 at tt, ss_cold and ff_hot on the extracted netlist, with the 5 pF detector and the shaper's input resistor as load.
 Cf and the injection capacitor are one row of nine interleaved units with dummies all round, the 39 resistor units
 lie side by side with a dummy at each end, and the sinks and the PMOS mirror are matched groups with dummy

@@ -206,6 +206,11 @@ Design failures
      - The first drawing left 45.8 degrees of margin at ff_hot against 56.1 on the schematic.
      - Cascodes, XM6, XM8 and the reference resistors moved beside the mirror, and the in and fb wires kept apart
        (48.8 degrees).
+   * - benches
+     - The preamplifier-alone bench loaded the output with input-resistor segments of L=11.1, a value the shaper
+       no longer has, so its margin read 50.5 degrees at ff_hot.
+     - Segments of L=10.28 as in the shaper (48.0, 66.1 and 70.9 degrees at ff_hot, tt and ss_cold, from
+       ``signoff run signoff/preamp.toml``).
    * - preamp layout
      - The drawn Cf came out 7% large (about 2.6 fF a unit from Magic's MIM extraction and 6 fF of wiring), which
        cut the HG gain at ss_cold to 8.95 mV/fC and lengthened its peaking time to 74.7 ns.

@@ -49,7 +49,7 @@ its run, and the [design notes](doc/design_notes.rst) hold the crossings, the mi
 | Start-up after a supply ramp (ms) | at most 5 | 0.92 | 1.48 | 0.45 | extracted preamplifier |
 | Phase margin, preamp / shaper / gain (deg) | at least 45 | 67 / 80 / 92 | 70 / 85 / 95 | 57 / 76 / 91 | extracted preamplifier |
 | Phase margin, baseline loop (deg) | at least 60 | 90 | 89 | 90 | extracted preamplifier |
-| Preamplifier alone, phase margin (deg) | at least 45 | 66.2 | 70.5 | 50.5 | extracted preamplifier |
+| Preamplifier alone, phase margin (deg) | at least 45 | 66.1 | 70.9 | 48.0 | extracted preamplifier |
 | LG INL, 0 to 300 fC (%), stretch | at most 3 | 1.12 | 1.15 | 0.87 | extracted preamplifier |
 
 The preamplifier alone is signed off by `signoff run signoff/preamp.toml`: no DRC error, an LVS match and its
