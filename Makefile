@@ -36,7 +36,7 @@ MISMATCH_JOBS ?= 3
 MISMATCH_OUT ?= build/mismatch
 peaking-mismatch: check-kit logic layout
 	signoff sim benches/mismatch.toml channel --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)
-	tclsh benches/mismatch.tcl benches/mismatch.toml $(MISMATCH_OUT)/spec/values.csv $(MISMATCH_SAMPLES)
+	tclsh benches/mismatch.tcl $(MISMATCH_OUT)/spec/values.csv $(MISMATCH_SAMPLES) peaking_mismatch hg_gain_mismatch cal_code_mismatch cal_fault_mismatch
 
 # each block's loop bench and the channel at the four crossings of transistors, supply and passives; CI does not run it
 CROSSINGS := ss_cold_low ff_hot_1v6 ff_hot_high tt_hot_low

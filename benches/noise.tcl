@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# ENC at the high-gain output, estimated from .noise, at the code that the calibration picks at this corner.
-# The calibration runs the logic inside ngspice, which allows one analysis a run, so the noise runs in a second deck.
 
 proc fail {message} {
     puts stderr "noise bench: $message"
@@ -14,7 +12,7 @@ proc read_file {path} {
     return $text
 }
 
-# The code that the calibration run printed, or an error when it did not finish cleanly.
+# code of a clean calibration run
 proc calibrated_code {log} {
     if {![regexp -line {^calibrated = (\S+)\s*$} $log -> calibrated] || ![string is double -strict $calibrated]} {
         error "the calibration run printed no calibrated flag"
@@ -31,8 +29,7 @@ proc calibrated_code {log} {
     return [expr {int($code)}]
 }
 
-# A deck of the kit's header, the cells, the parent circuits and the bench files, which are read in whole,
-# with their own includes of the benches folder given its path.
+# bench files are read in whole, so their own includes get the benches folder's path
 proc deck {title root parents benches {params {}}} {
     set lines [list $title ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
     foreach parent $parents {
@@ -82,6 +79,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     puts "code = $code"
 
+    # the logic inside ngspice allows one analysis a run, so .noise runs in a second deck at the code found
     set bits {}
     foreach bit {0 1 2 3} {
         lappend bits ".param bit$bit=[expr {($code >> $bit) & 1}]"

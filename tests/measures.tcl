@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# Runs each deck in tests/cases and holds it to its "* expect:" lines.
-# "* kit: SECTION" loads that section of the kit's combined models first.
-# Then holds the mismatch summary to known tables of three samples.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
@@ -22,6 +19,7 @@ proc run_deck {deck cases} {
 
 set failures 0
 set count 0
+# decks held to their expect lines, a kit line loading that section of the models first
 foreach path [lsort [glob -directory $cases *.sp]] {
     set name [file rootname [file tail $path]]
     set text [read [set handle [open $path]]][close $handle]
@@ -70,23 +68,24 @@ if {$count == 0} {
     exit 2
 }
 
-# mismatch summary: smallest and largest of two rows, then the misses, or error
+# mismatch table from known values.csv files of three samples
 source [file join $root benches mismatch.tcl]
-set summary_cases {
-    mismatch_ascending.csv {{66.5 1 70.75 3} {9.5 1 10.75 3} {}}
-    mismatch_descending.csv {{66.5 3 70.75 1} {9.5 3 10.75 1} {}}
-    mismatch_misses.csv {{63.5 2 76.0 3} {10.25 1 11.5 3} {{1 cal_fault_mismatch 1} {2 peaking_mismatch 63.5} {3 peaking_mismatch 76.0} {3 hg_gain_mismatch 11.5}}}
+set names {peaking_mismatch hg_gain_mismatch cal_fault_mismatch}
+set table_cases {
+    mismatch_ascending.csv {{66.5 68.25 70.75} {9.5 10.25 10.75}}
+    mismatch_descending.csv {{70.75 68.25 66.5} {10.75 10.25 9.5}}
+    mismatch_misses.csv {{68.25 63.5 76.0} {10.25 10.25 11.5}}
     mismatch_missing.csv error
     mismatch_garbled.csv error
     mismatch_nan.csv error
     mismatch_no_header.csv error
     mismatch_absent.csv error
 }
-set rows [sample_rows [read_file [file join $root benches mismatch.toml]]]
-foreach {name wanted} $summary_cases {
+foreach {name wanted} $table_cases {
     set status [catch {
-        set values [sample_values [read_file [file join $cases $name]] $rows 3]
-        list [extremes [dict get $values peaking_mismatch]] [extremes [dict get $values hg_gain_mismatch]] [misses $rows $values]
+        set values [sample_values [read_file [file join $cases $name]] $names 3]
+        set table [split [sample_table $values $names 3] "\n"]
+        list [lmap line [lrange $table 1 end] {lindex $line 1}] [lmap line [lrange $table 1 end] {lindex $line 2}]
     } result]
     set got [expr {$status ? "error" : $result}]
     incr count

@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# The noise bench takes its code from the calibration run's log, and refuses a log that does not give one cleanly.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches noise.tcl]

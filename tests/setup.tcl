@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# The entry points refuse a missing or wrong kit and an unknown corner, each with a clear error.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
