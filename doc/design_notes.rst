@@ -299,7 +299,8 @@ Mismatch
 --------
 
 ``make peaking-mismatch`` runs the channel bench over the 30 fixed mismatch seeds at tt (benches/mismatch.toml,
-with the extracted preamplifier) and prints each sample and the worst of each figure. Every sample meets every row.
+with the extracted preamplifier). signoff sim judges each row on its worst sample, and benches/mismatch.tcl then
+prints the figures of every sample as a table. Every sample meets every row.
 
 .. list-table::
    :header-rows: 1
