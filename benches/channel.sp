@@ -6,7 +6,7 @@ laishape channel: calibration after reset release, then 30 fC and 300 fC pulses
 .include ../circuits/channel.spice
 .include fixture.spice
 
-.param trelease=0.5u tsmall=3.2u tlarge=4.2u vsmall=0.1373 vlarge=1.373
+.param trelease=0.5u tsmall=3.5u tlarge=4.5u vsmall=0.1373 vlarge=1.373
 
 * 200 MHz clock and reset, 100 ps edges through 50 ohm
 vclock clocks 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
@@ -23,7 +23,7 @@ rinject injects inj 50
 
 .control
 save v(supplya) v(hg) v(lg) v(inj) v(rst_n) v(cal_done) v(cal_fault) v(code0) v(code1) v(code2) v(code3) i(vsupplya) i(vsupplyd) i(vinject)
-tran 50p 5.8u 0 100p
+tran 50p 6.1u 0 100p
 let half = v(supplya)[0] / 2
 
 * calibration time from reset release
@@ -33,23 +33,23 @@ let cal_done_us = (tdone - trel) * 1e6
 echo "cal_done_us = $&cal_done_us"
 
 * final code and status
-let code_at = 3.1u
+let code_at = 3.4u
 .include read_code.control
 echo "code = $&code"
 echo "fault = $&fault"
 
 * test charge from the injection source current
-meas tran qsmall integ i(vinject) from=3.19u to=3.7u
+meas tran qsmall integ i(vinject) from=3.49u to=4.0u
 let charge_fc = -qsmall * 1e15
 echo "charge_fc = $&charge_fc"
 
 * 30 fC pulse
-meas tran hgbase avg v(hg) from=3.1u to=3.199u
-meas tran lgbase avg v(lg) from=3.1u to=3.199u
-meas tran tinject when v(inj)=0.0686 rise=1 from=3.19u
-meas tran hgpeak max v(hg) from=3.2u to=3.7u
-meas tran lgpeak max v(lg) from=3.2u to=3.7u
-meas tran thgpeak max_at v(hg) from=3.2u to=3.7u
+meas tran hgbase avg v(hg) from=3.4u to=3.499u
+meas tran lgbase avg v(lg) from=3.4u to=3.499u
+meas tran tinject when v(inj)=0.0686 rise=1 from=3.49u
+meas tran hgpeak max v(hg) from=3.5u to=4.0u
+meas tran lgpeak max v(lg) from=3.5u to=4.0u
+meas tran thgpeak max_at v(hg) from=3.5u to=4.0u
 let peaking_ns = (thgpeak - tinject) * 1e9
 let hg_gain_mv_fc = (hgpeak - hgbase) * 1e3 / charge_fc
 let lg_gain_mv_fc = (lgpeak - lgbase) * 1e3 / charge_fc
@@ -58,14 +58,14 @@ echo "hg_gain_mv_fc = $&hg_gain_mv_fc"
 echo "lg_gain_mv_fc = $&lg_gain_mv_fc"
 
 * supply power after calibration, before the pulses
-meas tran ianalog avg i(vsupplya) from=2.8u to=3.19u
-meas tran idigital avg i(vsupplyd) from=2.8u to=3.19u
+meas tran ianalog avg i(vsupplya) from=3.1u to=3.49u
+meas tran idigital avg i(vsupplyd) from=3.1u to=3.49u
 let power_mw = -(ianalog + idigital) * v(supplya)[0] * 1e3
 echo "power_mw = $&power_mw"
 
 * baseline shifts over the calibration and after the 300 fC overload, as magnitudes
 meas tran hgbefore avg v(hg) from=0.4u to=0.499u
-meas tran hgafter avg v(hg) from=5.6u to=5.8u
+meas tran hgafter avg v(hg) from=5.9u to=6.1u
 let cal_shift_mv = abs(hgbase - hgbefore) * 1e3
 let overload_shift_mv = abs(hgafter - hgbase) * 1e3
 echo "cal_shift_mv = $&cal_shift_mv"

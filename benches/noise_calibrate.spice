@@ -9,8 +9,8 @@ rinject injects inj 50
 
 .control
 save v(supplya) v(code0) v(code1) v(code2) v(code3) v(cal_done) v(cal_fault)
-tran 100p 2.7u 0 200p
-let code_at = 2.65u
+tran 100p 3.05u 0 200p
+let code_at = 3.0u
 .include read_code.control
 let calibrated = done * (1 - fault)
 echo "code = $&code"

@@ -20,6 +20,9 @@ module cal_ctrl #(
   localparam int INJECT_END   = 20;
   localparam int CHECK_TRIAL  = 4;
 
+  // a reset can cut a trial short, so the channel gets 240 ns for the tail of its last pulse before the first sample
+  localparam int WAIT_CYCLES  = 48;
+
   // reset synchroniser: asserts at once, releases on the second edge
   logic [1:0] reset_sync;
   always_ff @(posedge clk or negedge rst_n)
@@ -47,6 +50,7 @@ module cal_ctrl #(
   logic       repeat_used;
   logic [3:0] kept;
   logic       started;
+  logic       waiting;
 
   wire [1:0] bit_index  = 2'd3 - trial[1:0];
   wire [3:0] trial_bit  = 4'b0001 << bit_index;
@@ -70,6 +74,7 @@ module cal_ctrl #(
       repeat_used <= 1'b0;
       kept        <= 4'b0000;
       started     <= 1'b0;
+      waiting     <= 1'b1;
       code        <= 4'b1111;
       cal_en      <= 1'b0;
       sample      <= 1'b0;
@@ -82,33 +87,40 @@ module cal_ctrl #(
         code    <= 4'b1000;
       end
 
-      phase  <= last_cycle ? '0 : phase + 7'd1;
-      sample <= (phase < SETTLE_END - 1) || last_cycle;
-      cal_en <= (phase >= INJECT_START - 1) && (phase < INJECT_END - 1);
+      if (waiting) begin
+        phase   <= (phase == WAIT_CYCLES - 1) ? '0 : phase + 7'd1;
+        waiting <= (phase != WAIT_CYCLES - 1);
+        sample  <= 1'b1;
+        cal_en  <= 1'b0;
+      end else begin
+        phase  <= last_cycle ? '0 : phase + 7'd1;
+        sample <= (phase < SETTLE_END - 1) || last_cycle;
+        cal_en <= (phase >= INJECT_START - 1) && (phase < INJECT_END - 1);
 
-      if (phase >= INJECT_START) count <= next_count;
-      if (too_early) failed <= 1'b1;
+        if (phase >= INJECT_START) count <= next_count;
+        if (too_early) failed <= 1'b1;
 
-      if (last_cycle) begin
-        count  <= '0;
-        failed <= 1'b0;
+        if (last_cycle) begin
+          count  <= '0;
+          failed <= 1'b0;
 
-        if (trial_failed || (trial == CHECK_TRIAL && off_target)) begin
-          // one repeat in the whole calibration, then a fault
-          if (repeat_used) begin
-            cal_fault <= 1'b1;
-            cal_done  <= 1'b1;
-            sample    <= 1'b0;
+          if (trial_failed || (trial == CHECK_TRIAL && off_target)) begin
+            // one repeat in the whole calibration, then a fault
+            if (repeat_used) begin
+              cal_fault <= 1'b1;
+              cal_done  <= 1'b1;
+              sample    <= 1'b0;
+            end else begin
+              repeat_used <= 1'b1;
+            end
+          end else if (trial == CHECK_TRIAL) begin
+            cal_done <= 1'b1;
+            sample   <= 1'b0;
           end else begin
-            repeat_used <= 1'b1;
+            kept  <= new_kept;
+            trial <= trial + 3'd1;
+            code  <= new_kept | (trial_bit >> 1);
           end
-        end else if (trial == CHECK_TRIAL) begin
-          cal_done <= 1'b1;
-          sample   <= 1'b0;
-        end else begin
-          kept  <= new_kept;
-          trial <= trial + 3'd1;
-          code  <= new_kept | (trial_bit >> 1);
         end
       end
     end

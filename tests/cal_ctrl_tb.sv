@@ -100,7 +100,7 @@ module cal_ctrl_tb;
     calibrate(done_at);
     expected = best_code();
     $display("%s: code %0d (nearest %0d), done %0.0f ns, fault %b, trials %0d", name, code, expected, done_at, cal_fault, trials);
-    check({name, " done"}, cal_done && done_at <= 2100.0);
+    check({name, " done"}, cal_done && done_at <= 2350.0);
     check({name, " no fault"}, !cal_fault);
     check({name, " code within one step"}, code >= expected - 1 && code <= expected + 1);
     check({name, " five trials"}, trials == 5);

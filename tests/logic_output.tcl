@@ -1,0 +1,42 @@
+#!/usr/bin/env tclsh
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches logic.tcl]
+
+proc case {name} {
+    set path [file join $::root tests cases $name]
+    if {![file readable $path]} {
+        error "$name is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+set expected {
+    {logic_figures [case logic_clean.log]} {failures 0 unknown_outputs 0}
+    {logic_figures [case logic_failures.log]} {failures 3 unknown_outputs 0}
+    {logic_figures [case logic_unknown.log]} {failures 3 unknown_outputs 3}
+    {logic_figures [case logic_no_unknown.log]} error
+    {logic_figures [case logic_garbled.log]} error
+    {logic_figures [case logic_twice.log]} error
+    {logic_figures [case logic_unfinished.log]} error
+    {logic_figures [case logic_fatal.log]} error
+    {logic_figures [case logic_missing.log]} error
+    {logic_totals [list tt [case logic_unknown.log] ss_cold [case logic_clean.log] ff_hot [case logic_failures.log]]} {failures 6 unknown_outputs 3}
+    {logic_totals [list tt [case logic_clean.log] ss_cold [case logic_garbled.log]]} error
+}
+set failures 0
+foreach {command wanted} $expected {
+    set status [catch $command result]
+    set got [expr {$status ? "error" : $result}]
+    if {$got ne $wanted} {
+        incr failures
+        puts "FAIL $command: got $got, wanted $wanted"
+    } else {
+        puts "pass $command"
+    }
+}
+puts "failures = $failures"
+exit [expr {$failures > 0}]
