@@ -24,9 +24,9 @@ Trim
    preamplifier's tail set the time over threshold, and trimming the whole shaping by one factor left the gain
    following Cf, which moves by 13% with the capacitor corner (see the attempts below). Each array is 8 fixed and
    15 switched units of one 46.8 fF capacitor, 0.57 to 1.64 of the capacitance at code 6. Cf and the injection
-   capacitor are 5 and 4 units of one 53 fF capacitor, so the injection capacitor is 212 fF and the benches drive
-   it with 141.5 mV for 30 fC. The target count is 30. Reset holds code 15, so that no open unit can charge up
-   before the search.
+   capacitor are 5 and 4 units of one 49 fF capacitor, so the drawn injection capacitor is about 219 fF and the
+   benches drive it with 137.3 mV for 30 fC. The target count is 29. Reset holds code 15, so that no open unit can
+   charge up before the search.
 
 Shaper
    The shunt capacitor is two capacitor arrays in parallel and the bridging capacitor one, so C1 = 2 C2. With
@@ -57,7 +57,7 @@ Bias
 Calibration
    The threshold is 20% of the calibration pulse, not 40%. At 40% the pulse's amplitude, which falls as the shaper
    slows, nearly cancelled the widening of the pulse, and the count moved one cycle for two codes. The target
-   count of 30 was placed from channel runs at each corner. Reset holds the arrays at code 15 with sample low,
+   count of 29 was placed from channel runs at each corner with the drawn Cf. Reset holds the arrays at code 15 with sample low,
    and the search sets code 8 on its first cycle.
 
 Design failures
@@ -166,7 +166,7 @@ Design failures
        the amplifier non-inverting, so Cf would have given positive feedback.
      - An lvt PMOS mirror turns the cascode current around.
    * - preamp
-     - A regular-Vt PMOS mirror (|Vt| near 1.08 V at ss and 0 C) held the mirror node at 0.42 V and put the folding
+     - A regular-Vt PMOS mirror (threshold magnitude near 1.08 V at ss and 0 C) held the mirror node at 0.42 V and put the folding
        cascode into triode.
      - lvt mirror devices.
    * - preamp
@@ -443,3 +443,369 @@ bounds its step to 100 ns, as DR7 asks, and the baseline bench holds reset throu
 The whole of ``.ci/run`` on a fresh clone with an empty HOME took 12 min 35 s on 8 cores (68 min of CPU), with
 the preamplifier's layout built from its script. signoff/laishape.toml ended SIGNOFF OPEN with only the rows of
 signoff/pending open, and signoff/preamp.toml ended SIGNOFF PASS.
+
+Real-number model
+-----------------
+
+rtl/laishape_model.sv models the channel in real arithmetic for chip simulation in Icarus. Its ports are the
+channel's logic pins (clk, rst_n, code, cal_done, cal_fault), and it contains rtl/cal_ctrl.sv as the instance
+``control``, so the calibration runs on the RTL itself. The outputs are the real variables ``hg`` and ``lg`` in
+volts, the comparator output is ``comp`` (which a testbench can force), and the task ``inject(charge_fc)`` places a
+test charge at the preamplifier input. The analog sections are stepped every 50 ps, with their states held as
+deviations from the operating point. The second-order sections are integrated by Heun's method and the first-order
+lags exactly for an input held over the step. Cutting the step to 10 ps moved the 30 fC peak at tt by 0.003% (scratch
+run, not committed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Section
+     - Equation
+     - Parameters
+   * - Preamplifier
+     - V(pre) = -I Rf / (1 + s Rf Cf + s^2 Rf Cf rise), limited to its output range. A charge Q changes the slope
+       of V(pre) by -Q / (Cf rise), and the calibration current flows while cal_en is high.
+     - preamp_rf_N, preamp_cf_N, preamp_rise_N, preamp_base, preamp_low, preamp_high, calinj_current
+   * - Shaper
+     - V(lg) = K w0^2 / (s^2 + s w0/Q + w0^2) (-V(pre) + (1 + 1/K) V(vplus)), limited to its output range
+     - shaper_gain_N, shaper_w0_N, shaper_q_N, lg_base, lg_low, lg_high
+   * - Gain stage
+     - V(hg) = G (1 + s tz) / ((1 + s t1) (1 + s t2)) V(lg), limited to its output range
+     - gain_dc, gain_zero, gain_pole, gain_pole2, hg_base, hg_low, hg_high
+   * - Baseline holder
+     - d V(amp)/dt = -rate V(hg), limited to the range from -fall_limit to rise_limit, and V(vplus) = V(amp) / (1 + s
+       filter)
+     - blh_rate, blh_fall_limit, blh_rise_limit, blh_filter
+   * - Comparator
+     - While sample is high the reference follows HG. After it falls, comp rises comp_delay_rise after HG exceeds the
+       reference plus comp_step_rise, and falls comp_delay_fall after HG drops below the reference plus comp_step_fall.
+     - comp_step_rise, comp_step_fall, comp_delay_rise, comp_delay_fall
+
+Voltages in the table are deviations from each node's operating point (the _base parameters, vplus from its own).
+N is the code, from 0 to 15, and the code also selects Rf, because it trims the preamplifier's Rf with the shaper.
+
+Parameter file
+~~~~~~~~~~~~~~
+
+The model reads the file named by the plusarg ``+params=PATH``. Each line holds one name and one number in SI
+units (V, A, ohm, F, s, rad/s, 1/s, V/s), and ``#`` starts a comment. Every name in the table above must appear
+exactly once, the coded ones once for each code. The model stops with ``$fatal`` and the reason when the file cannot
+be read, a line is not a name and one number, a name is unknown, repeated or missing, a resistance, capacitance,
+time constant, rate or slope limit is not positive, or a base level lies outside its output range.
+``make model-params`` runs the model bench at tt, ss_cold and ff_hot and writes the three committed sets
+tests/cases/model_tt.params, model_ss_cold.params and model_ff_hot.params.
+
+Parameter sources
+~~~~~~~~~~~~~~~~~
+
+benches/model.tcl simulates each block through the corner's models and netlists (the preamplifier as its
+extraction), fits the results and writes model.params in the run folder. AC fits are linear least squares in which
+each point is weighted by the inverse of its magnitude.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Parameters
+     - Block run
+     - Fit
+   * - preamp_rf_N, preamp_cf_N, preamp_rise_N
+     - benches/model_preamp.spice: AC current into the input beside the 5 pF detector, each code, the output loaded by
+       the shaper's input resistor into a held vref
+     - Re(1/Z) against 1 and w^2, Im(1/Z) against w, up to 5 MHz
+   * - preamp_base, preamp_low, preamp_high
+     - the same deck: operating point, then 8 uA out of and into the input
+     -
+   * - calinj_current
+     - the same deck: cal_en high for 10 ns through its standard cells, the charge read by an ammeter into the input
+     - charge over 10 ns
+   * - shaper_gain_N, shaper_w0_N, shaper_q_N
+     - benches/model_shaper.spice: AC at the shaper input held at preamp_base, each code, the gain stage as load, the
+       baseline holder setting the operating point and 1 uF holding vplus
+     - Re(1/H) against 1 and w^2, Im(1/H) against w, up to 5 MHz
+   * - gain_dc, gain_zero, gain_pole, gain_pole2
+     - the same deck, HG over LG at code 8
+     - H = b0 + b1 s - c1 s H - c2 s^2 H, up to 20 MHz
+   * - lg_base, lg_low, lg_high, hg_base, hg_low, hg_high
+     - the same deck: operating point, then steps of -1.5 V and +1 V at the shaper input
+     -
+   * - blh_rate, blh_filter
+     - benches/model_blh.spice: AC at the sense input, the dc loop closed through a 1e9 s low-pass at a gain of
+       (1 + K) G
+     - Im(1/H) of the integrator against w, Im of its output filter's inverse against w, up to 10 kHz
+   * - blh_fall_limit, blh_rise_limit
+     - the same deck: integrator slope over the first microsecond of a 0.3 V step up and down
+     -
+   * - comp_step_rise, comp_step_fall, comp_delay_rise, comp_delay_fall
+     - benches/model_comparator.spice: sample falls at 200 ns, ramps of 0.2 mV/ns up and down give the trip points,
+       0.5 V in 30 ns and back in 150 ns give the delays
+     -
+
+Values at code 8 from ``make model-params``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - preamp_rf_8 (kOhm)
+     - 216.8
+     - 240.9
+     - 192.0
+   * - preamp_cf_8 (fF)
+     - 236.7
+     - 270.9
+     - 203.4
+   * - preamp_rise_8 (ns)
+     - 6.27
+     - 5.93
+     - 7.94
+   * - shaper_gain_8
+     - 0.963
+     - 0.964
+     - 0.963
+   * - 1/shaper_w0_8 (ns)
+     - 22.9
+     - 28.3
+     - 18.0
+   * - shaper_q_8
+     - 0.546
+     - 0.526
+     - 0.561
+   * - gain_dc
+     - 5.265
+     - 5.268
+     - 5.258
+   * - gain_zero, gain_pole, gain_pole2 (ns)
+     - 3.45, 12.5, 1.85
+     - 3.85, 15.1, 1.58
+     - 3.74, 10.2, 2.76
+   * - calinj_current (uA)
+     - 5.01
+     - 4.96
+     - 4.93
+   * - blh_rate (1/s)
+     - 513
+     - 273
+     - 856
+   * - blh_filter (us)
+     - 2.01
+     - 2.72
+     - 1.75
+   * - comp_step_rise (mV)
+     - 104.8
+     - 115.7
+     - 93.9
+   * - comp_delay_rise, comp_delay_fall (ns)
+     - 2.92, 4.56
+     - 3.04, 4.76
+     - 2.93, 4.70
+
+Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench calibrates the model, then simulates the transistor front end (the extracted preamplifier and the other
+blocks as schematics, without the logic) at the model's code with 30 fC reaching the preamplifier input, and compares
+the HG peaks above their baselines. Of the 218 fF that the injection source sees at tt, 207 fF couples into the
+input and the rest is the capacitor's parasitic to vss and fb. The bench therefore sizes the step from the coupling
+that the preamplifier run measures, and the source delivers 31.4 to 31.8 fC. The channel and linearity benches take
+the charge from the source current, so their gains in mV/fC are per source charge, about 5% below the gain per charge
+at the input. The figures below come from ``make model-params``. The transistor channel calibrates to codes 5, 1 and
+12 at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model code
+     - HG peak, model (mV)
+     - HG peak, transistors (mV)
+     - hg_peak_error_pct
+     - LG peak error (%)
+     - Peaking, model / transistors (ns)
+     - lg_recovery_pct
+   * - tt
+     - 6
+     - 314.19
+     - 314.88
+     - 0.219
+     - 0.486
+     - 72.0 / 70.95
+     - 0.0060
+   * - ss_cold
+     - 1
+     - 297.46
+     - 301.42
+     - 1.315
+     - 2.015
+     - 71.0 / 69.95
+     - 0.0049
+   * - ff_hot
+     - 13
+     - 325.49
+     - 323.83
+     - 0.513
+     - 0.296
+     - 72.0 / 69.85
+     - 0.0064
+
+The model bench takes about 46 s of CPU per corner, of which the transistor front end takes 16 s, and one model run
+takes 1.8 s.
+
+The model holds no noise, no charge kick at a code change and no slewing. Its outputs clip at ranges found at dc and
+it does not model the preamplifier's recovery from saturation, so lg_recovery comes from a linear tail after a
+clipped peak. The model calibrates one code above the transistor channel at tt and ff_hot and to the same code at
+ss_cold. The agreement row is judged at the model's own code, with the transistors run at that code.
+
+Calibration logic implementation
+--------------------------------
+
+cal_ctrl goes through the kit's stock OpenROAD flow on sky130hd with ``make flow``, which runs flow/cal_ctrl.tcl.
+The script calls the flow's own Makefile with flow/config.mk and flow/cal_ctrl.sdc, keeps every output under
+build/flow (or the bench's run folder under signoff), and reads its figures from the flow's reports: the worst
+slack of the paths that report_checks gives for each corner after routing and RC extraction, the last violation
+count of the detailed router, which must equal the violations listed in its DRC report, and the last
+check_antennas count.
+
+.. list-table:: Flow settings
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Setting
+     - Value
+   * - Clock
+     - 5 ns (200 MHz), 0.1 ns uncertainty
+   * - Derate
+     - 0.95 early, 1.05 late, on every path
+   * - Inputs and outputs
+     - 1 ns delay on rst_n, comp and every output, 10 fF output load
+   * - Timing corners
+     - slow: ss_100C_1v60, fast: ff_n40C_1v95
+   * - Repair margins
+     - 0.1 ns for setup and hold
+   * - Die and core
+     - 90 by 90 um, core 79.1 by 78.9 um, placement density 0.55
+   * - Synthesis
+     - slang front end, ABC mapped for 2.5 ns, no adder map
+
+The kit has no Liberty views at 0 and 70 C, so the slow and fast corners are the nearest ones outside the
+specification's range (1.6 to 2.0 V, 0 to 70 C). The fast view is at 1.95 V, the highest that the kit has. ABC
+maps for 2.5 ns because it maps with the typical view, which is about twice as fast as the slow one. With the
+flow's adder map, the count's increment became a chain of half adders, and the path from count through the
+tolerance compare to sample missed setup by 0.14 ns at the slow corner, which repair_timing could not recover.
+
+Yosys maps the clock gate's latch to sky130_fd_sc_hd__dlxtn_1 and its AND to sky130_fd_sc_hd__and2_1. OpenSTA
+infers a clock-gating check at the AND, and the clock tree builder gives gated_clk (34 sinks) its own tree and
+pads the ungated branch (the reset synchroniser and the latch) with delay buffers to match. Both gating checks
+are met. The customary form is the kit's integrated clock-gating cell, sky130_fd_sc_hd__dlclkp_1, which holds the
+same latch and AND with characterised gating checks. The RTL keeps the discrete latch because the flow times it
+and meets it, and because a kit cell in the RTL would need its own model in Icarus and in the channel's d_cosim
+runs.
+
+.. list-table:: Flow results (``signoff sim signoff/laishape.toml flow`` on the RTL with the wait after reset, routed layout)
+   :header-rows: 1
+   :widths: 45 20 35
+
+   * - Figure
+     - Value
+     - Worst path
+   * - Setup slack, slow corner
+     - 0.42 ns
+     - latch to clock-gating AND
+   * - Hold slack, fast corner
+     - 0.10 ns
+     - reset synchroniser to a removal check
+   * - Detailed-route DRC violations
+     - 0
+     -
+   * - Antenna violations
+     - 0
+     -
+   * - Core area
+     - 6241 um2
+     - 2326 um2 of cells, 37% utilisation
+   * - Run time
+     - 99 s
+     - 123 s of CPU on two threads
+
+In the run before the wait after reset was added, the worst register-to-register setup slack at the slow corner
+was 0.84 ns, from count through the tolerance compare to sample, and the design held 37 registers and latches and
+18 clock buffers.
+
+Logic bench
+~~~~~~~~~~~
+
+tests/logic_tb.sv runs cal_ctrl inside the real-number model, once with each committed parameter set (tt,
+ss_cold and ff_hot), and benches/logic.tcl builds it with Icarus, runs the three sets and prints the summed
+failures and unknown outputs. The bench first finds the best code from the model itself. It forces each code
+onto the logic's code output, runs one trial, and counts the clock edges at which the comparator is high in the
+60 cycles after the injection. The best codes are those whose count is nearest the target of 29.
+
+.. list-table:: Logic bench checks
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Pass condition
+   * - Reset test
+     - No x or z on the logic's outputs or the channel's ports, 20 ns after rst_n falls with the clock static,
+       and again after ten clock cycles in reset
+   * - Plain calibration
+     - The search starts at code 8, five trials, cal_done within 3 us of reset release, no cal_fault, and the code
+       within one step of a best code
+   * - Clock gating
+     - After cal_done, with the comparator toggling every cycle for 200 cycles, no edge on gated_clk and no
+       change in any register
+   * - Second reset
+     - As the plain calibration
+   * - Reset during a search
+     - A 20 ns reset 100 ns after the third injection, a 1 us reset at the same point, and a 20 ns reset at the
+       end of the second injection, each followed by a search as the plain calibration
+   * - False high before an injection
+     - Comparator forced high for 20 ns from the fall of sample in the second trial: one repeat, no cal_fault, and
+       the code within one step of a best code
+   * - False high in the check trial
+     - Comparator forced high from 220 to 260 ns after the injection: one repeat, no cal_fault, and the code within
+       one step of a best code
+   * - False high turning a decision
+     - Comparator forced high after the pulse of the first trial that keeps its bit, long enough to take its count
+       above the target: cal_fault, or the code within one step of a best code
+   * - Comparator stuck high, stuck low
+     - cal_fault within 3 us after one repeat, and the state then held
+
+Every reset is checked to hold code 15 with cal_en, sample, cal_done and cal_fault low. The comparator is left
+low at each release of a forced value, because the model drives it as a variable, which keeps a forced value
+after its release.
+
+The first run of the bench printed ``failures = 6``. At tt and ss_cold the 20 ns reset during a search ended in
+cal_fault with code 8, because the new search sampled its first threshold on the tail of the aborted pulse
+(0.557 V against a 0.496 V baseline at tt). The first trial kept its bit wrongly and the check trial then missed
+its tolerance twice. cal_ctrl now waits 48 cycles (240 ns) with sample high after every reset release before its
+first trial, so a calibration takes 2.25 us, or 2.65 us with the repeat. The tail of a 50 fC calibration pulse
+falls below about 5 mV within 350 ns of the injection, which that wait covers even for a reset at the end of an
+injection. With the wait, ``tclsh benches/logic.tcl`` (model, the committed parameter sets) printed
+``failures = 0`` and ``unknown_outputs = 0``.
+
+.. list-table:: Calibrated codes on the model
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Corner
+     - Code
+     - Best codes by the model
+   * - tt
+     - 6
+     - 6 (count 29)
+   * - ss_cold
+     - 1
+     - 1 and 2 (counts 28 and 30)
+   * - ff_hot
+     - 13
+     - 12 and 13 (count 29)
+
+The planted fault tests/faults/cal_ctrl_search_sign.patch turns the search's comparison round, so that a count
+above the target keeps the trial bit. Applied by hand to a copy of the current RTL, it raised the logic bench
+from 0 to 58 failures, with cal_fault at the end of every plain calibration.
