@@ -182,6 +182,32 @@ The test charge enters through the drawn injection capacitor, so it follows the 
 taken per charge measured from the source current. A detector's charge sees the same Cf, so its gain is the one
 listed.
 
+The figures below are made by ``make plots``, which runs the decks and scripts in doc/plots/ through
+``signoff sim doc/plots/plots.toml`` (outside CI) and draws each figure with gnuplot. Every run has the extracted
+preamplifier and the other blocks as schematics. Each caption names its run.
+
+.. figure:: pulses.png
+
+   HG and LG after calibration for a nominal 30 fC, whole channel at tt, ss_cold and ff_hot (run pulses). The
+   charge measured from the source current is 30.0, 34.2 and 26.1 fC at the three corners, which accounts for most
+   of the spread in amplitude. The deck is the channel bench's stimulus stopped after the 30 fC pulse, and it
+   prints the same figures.
+
+.. figure:: hg_linearity.png
+
+   HG amplitude against the measured charge from 0 to 60 fC, with the least-squares line and the residual of each
+   point, front end at tt with the code held at 5, the code that the tt calibration of run pulses picked (run
+   frontend). The largest residual is 0.04% of full scale, and the right axis spans the specification's 1%. The
+   linearity bench reads 0.18% on the whole channel. Its printed amplitudes give 0.07% against the nominal
+   charges, and the charges that it measures from the source current spread over 0.54% of each nominal step,
+   against 0.15% here.
+
+.. figure:: noise_spectrum.png
+
+   Output noise density at HG from .noise, front end at tt with the code held at 5 and the calibration inputs idle
+   (run frontend, after the steps above). It integrates to 1.76 mV rms from 1 kHz to 1 GHz, the figure that the
+   noise bench divides by the gain to give the ENC of 1079 electrons.
+
 Preamplifier layout
 -------------------
 
@@ -208,14 +234,35 @@ tolerance, is repeated once in the whole calibration, and a second failure sets 
 2.01 us (2.41 us with the repeat), the code is held and the logic's clock is gated off. While rst_n is low the
 code is 15.
 
+.. figure:: calibration.png
+
+   Calibration at tt from reset release to cal_done, whole channel (run pulses). comp is the comparator output and
+   cal_en and sample are the logic's outputs inside the channel, each shown against half the supply. In this run
+   the logic first holds sample high for 48 cycles, the search sets 8, 4, 6 and 5, the check trial keeps 5, and
+   cal_done rises 2.25 us after reset release. The spikes on the code trace are two bits of one step crossing half
+   the supply about 40 ps apart.
+
+Trim range
+----------
+
 The code sets the three capacitor arrays and the preamplifier's feedback resistor together. Each array is 8 fixed
 and 15 switched units of 46.8 fF, 0.57 to 1.64 of its capacitance at code 6. Rf is R1 (345.6 kOhm) in parallel
 with R2, which is 12 plus code units of 28.8 kOhm, so Rf runs from 173 to 239 kOhm.
 
+.. figure:: code_sweep.png
+
+   Peaking time at 30 fC against the code, front end at tt with the code held by its bits and no logic (run
+   code_sweep). It runs from 54.4 ns at code 0 to 92.2 ns at code 15, in steps of 1.8 to 3.0 ns. The band is the
+   specification's window of 64.4 to 75.6 ns around the 70 ns target. The calibration at tt picks code 5 (68.4 ns,
+   as in the channel bench) rather than code 6 (71.0 ns), because it matches the time over threshold to its target
+   count, not the peaking time.
+
+The calibration lands on these codes, from ``signoff run signoff/laishape.toml``:
+
 .. list-table::
    :header-rows: 1
 
-   * - Corner or crossing
+   * - Corner
      - Code
      - Peaking time (ns)
    * - tt
@@ -227,25 +274,84 @@ with R2, which is 12 plus code units of 28.8 kOhm, so Rf runs from 173 to 239 kO
    * - ff_hot
      - 12
      - 68.0
+
+Crossings
+---------
+
+``make crossings`` runs the channel bench and the four loop benches at the crossings of transistor corner, supply,
+temperature and passive corner that benches/crossings.toml adds to the channel's corners. It is not part of CI.
+The run with the extracted preamplifier met every row at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Peaking (ns)
+     - HG (mV/fC)
+     - LG (mV/fC)
+     - Phase margin, preamp / shaper / gain / baseline (deg)
    * - ss, 1.6 V, 0 C, passives low
      - 14
      - 66.5
+     - 9.88
+     - 1.95
+     - 63.2 / 76.7 / 89.5 / 89.6
    * - ff, 1.6 V, 70 C, passives low
      - 12
      - 68.4
+     - 10.36
+     - 2.06
+     - 58.7 / 75.8 / 91.2 / 88.2
    * - ff, 2.0 V, 70 C, passives high
      - 1
      - 74.8
+     - 9.61
+     - 2.01
+     - 67.3 / 82.6 / 95.4 / 89.0
    * - tt, 1.8 V, 70 C, passives low
      - 13
      - 69.1
+     - 10.17
+     - 2.02
+     - 57.8 / 75.6 / 90.5 / 89.3
 
-The crossings are from ``make crossings`` (benches/crossings.toml), where every row is also met. The mismatch run
-of the channel bench is described in the design notes.
+Mismatch
+--------
+
+``make peaking-mismatch`` runs the channel bench over 30 fixed mismatch seeds at tt (benches/mismatch.toml) and
+prints each sample and the worst of each figure. It is not part of CI. In the run with the extracted preamplifier
+every sample met every row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Smallest
+     - Largest
+     - Limit
+   * - Peaking time (ns)
+     - 67.7 (sample 28)
+     - 73.9 (sample 7)
+     - 64.4 to 75.6
+   * - HG gain (mV/fC)
+     - 9.65 (sample 6)
+     - 10.27 (sample 9)
+     - 8.8 to 11.2
+   * - Code
+     - 5
+     - 7
+     - 0 to 15
+   * - cal_fault
+     - 0
+     - 0
+     - 0
+
+Samples that calibrate to code 7 sit near 73 ns and those at code 5 near 68 ns. The count at the boundary between
+two codes moves with the comparator's and the baseline's offsets, so the code step sets most of the spread.
 
 Open items
 ----------
 
-The real-number model with its agreement row, the self-checking logic bench and the reset test under signoff, the
-OpenROAD flow of cal_ctrl, and two of the planted faults are not built yet. signoff/pending lists each with its
-reason.
+signoff/pending holds one row for each open item with its reason. It lists the self-checking logic bench with the
+reset test under signoff, and the planted logic fault. The figures of ``make plots`` are not remade in CI.

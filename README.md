@@ -33,7 +33,8 @@ peaking time over the passive corners.
 
 From `signoff run signoff/laishape.toml` on the committed sources, with the preamplifier drawn and extracted
 (capacitance only) and the other blocks as schematics. The [datasheet](doc/datasheet.rst) lists every figure with
-its run, and the [design notes](doc/design_notes.rst) hold the crossings, the mismatch run and the trim budget.
+its run, the crossings and the mismatch run included, and holds the plots that `make plots` draws. The
+[design notes](doc/design_notes.rst) hold the trim budget and the design failures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -54,7 +55,7 @@ its run, and the [design notes](doc/design_notes.rst) hold the crossings, the mi
 
 The preamplifier alone is signed off by `signoff run signoff/preamp.toml`: no DRC error, an LVS match and its
 phase-margin row on the extracted netlist. What is not built yet stands in [signoff/pending](signoff/pending): the
-real-number model, the logic bench and flow, and two of the planted faults.
+self-checking logic bench with the reset test under signoff, and the planted logic fault.
 
 ## Use
 
@@ -64,6 +65,7 @@ Two commands do the whole set-up on a fresh machine with the EDA tools and the k
     make test       # the project's tests, the preamplifier layout, then signoff run on each configuration
     make crossings  # the loop and channel benches at the four crossings (not in CI)
     make peaking-mismatch  # the channel bench over the 30 mismatch seeds (not in CI)
+    make plots      # the datasheet's figures from their own runs on two cores, with gnuplot (not in CI)
 
 The project needs the `signoff` command, which judges every row of the specification over the corners and the
 mismatch run. `make test` runs it on each configuration in signoff/, and each run's last line is its verdict: only
@@ -80,4 +82,4 @@ drawn preamplifier's ends SIGNOFF PASS.
 | layout/ | the preamplifier's Magic script and the script of its picture |
 | signoff/ | the sign-off configurations of the channel and of the drawn preamplifier, the locked limits and the pending list |
 | tests/ | the logic's Icarus test, the measurement tests and their cases, the set-up test and the planted faults |
-| doc/ | datasheet, design review, design notes |
+| doc/ | datasheet with its figures, design review, design notes; doc/plots/ holds the decks and scripts that make the figures |
