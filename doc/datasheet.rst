@@ -56,8 +56,8 @@ calibration run, resets the channel once more, and compares the two codes.
 Performance
 -----------
 
-Each figure is from ``signoff run signoff/laishape.toml`` (commit of this datasheet), with the bench named in the
-first column, on the extracted preamplifier.
+Each figure is from ``signoff run signoff/laishape.toml`` in the ``.ci/run`` of commit 633a038 on a fresh clone,
+with the bench named in the first column, on the extracted preamplifier. That run ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -99,9 +99,9 @@ first column, on the extracted preamplifier.
      - 26.1
    * - Calibration time from reset release, us (channel)
      - at most 3
-     - 2.009
-     - 2.009
-     - 2.009
+     - 2.249
+     - 2.249
+     - 2.249
    * - Supply power, mW (channel)
      - at most 6 at tt
      - 2.85
@@ -172,6 +172,26 @@ first column, on the extracted preamplifier.
      - 0.85
      - 0.45
      - 1.41
+   * - Model against transistors, HG peak at 30 fC, % (model)
+     - at most 5
+     - 0.22
+     - 1.32
+     - 0.51
+   * - LG 1 us after 300 fC, % of its peak, on the model (model), stretch
+     - at most 1
+     - 0.006
+     - 0.005
+     - 0.006
+   * - Logic bench failures (logic, no corner)
+     - 0
+     - 0
+     - 
+     - 
+   * - Outputs unknown after reset in Icarus (logic, no corner)
+     - 0
+     - 0
+     - 
+     - 
 
 The ENC is an estimate from .noise at the operating point: ngspice has no periodic noise analysis and its devices
 are silent in transient. It integrates the HG output noise from 1 kHz to 1 GHz, with the shot noise of the
@@ -179,8 +199,9 @@ detector leakage, at the code that the calibration picks at that corner, and div
 bench measures.
 
 The test charge enters through the drawn injection capacitor, so it follows the capacitor corner, and every gain is
-taken per charge measured from the source current. A detector's charge sees the same Cf, so its gain is the one
-listed.
+taken per charge measured from the source current. About 5% of that charge goes into the wiring of the inj net
+rather than through the capacitor (207 of 218 fF at tt, from the model bench's preamplifier run), so the gain per
+charge at the input, which a detector's charge sees, is about 5% above the gain listed (DR20).
 
 The figures below are made by ``make plots``, which runs the decks and scripts in doc/plots/ through
 ``signoff sim doc/plots/plots.toml`` (outside CI) and draws each figure with gnuplot. Every run has the extracted
@@ -224,15 +245,16 @@ fingers.
 Calibration
 -----------
 
-After rst_n rises, two clock cycles synchronise the reset, and cal_ctrl runs five trials of 80 cycles: four
+After rst_n rises, two clock cycles synchronise the reset, the code is set to 8, and cal_ctrl waits 48 cycles
+with sample high, so that a pulse cut short by a reset has died away. It then runs five trials of 80 cycles: four
 successive-approximation trials from code 8 and one check trial at the final code. In each trial the code is set,
 the comparator samples the HG baseline for 15 cycles, the sampling capacitor's bottom plate steps to vthstep
 (0.1 V, about 20% of the calibration pulse), and calinj injects 5 uA for two cycles (50 fC). The synchronised
 comparator output is counted, and a count above 29 clears the trial bit. The check trial must count within 2 of
 29. A trial whose comparator is high before the injection, never rises or never falls, or a check trial out of
 tolerance, is repeated once in the whole calibration, and a second failure sets cal_fault. cal_done rises after
-2.01 us (2.41 us with the repeat), the code is held and the logic's clock is gated off. While rst_n is low the
-code is 15.
+2.25 us (2.65 us with the repeat), the code is held and the logic's clock is gated off. While rst_n is low the
+code is 15, and asserting rst_n at any time, during a search too, starts a new calibration.
 
 .. figure:: calibration.png
 
@@ -257,7 +279,7 @@ with R2, which is 12 plus code units of 28.8 kOhm, so Rf runs from 173 to 239 kO
    as in the channel bench) rather than code 6 (71.0 ns), because it matches the time over threshold to its target
    count, not the peaking time.
 
-The calibration lands on these codes, from ``signoff run signoff/laishape.toml``:
+The calibration lands on these codes, from the same sign-off run:
 
 .. list-table::
    :header-rows: 1
@@ -275,12 +297,191 @@ The calibration lands on these codes, from ``signoff run signoff/laishape.toml``
      - 12
      - 68.0
 
+Real-number model
+-----------------
+
+rtl/laishape_model.sv models the channel in real arithmetic for chip simulation in Icarus, with cal_ctrl inside it
+as RTL. The preamplifier is a second-order transimpedance with its RfCf pole, the shaper a second-order section
+with w0 and Q for each code, the gain stage two poles and a zero, the baseline holder a slope-limited integrator,
+and the comparator tracks the HG baseline while sample is high and trips at vthstep above it. Each output is
+limited to its range at the rails. The sections are stepped every 50 ps. The design notes give the equations and
+the block run behind each parameter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port or name
+     - Kind
+     - Function
+   * - clk, rst_n
+     - input logic
+     - as the channel's pins
+   * - code, cal_done, cal_fault
+     - output logic
+     - as the channel's pins, from the cal_ctrl instance ``control``
+   * - hg, lg
+     - real variables
+     - outputs in volts
+   * - comp
+     - logic variable
+     - comparator output into cal_ctrl, which a testbench can force
+   * - inject(charge_fc)
+     - task
+     - a test charge at the preamplifier input
+   * - +params=PATH
+     - plusarg
+     - the parameter file, one ``name value`` line each in SI units
+
+The model bench (benches/model.tcl) simulates each block alone at the corner, with the extracted preamplifier,
+writes the parameter file, calibrates the model, and then runs the transistor front end at the model's code with
+30 fC at the preamplifier input. The committed sets tests/cases/model_tt.params, model_ss_cold.params and
+model_ff_hot.params are written by ``make model-params``.
+
+Parameters at code 8, from the sign-off run (the same as the committed sets that ``make model-params`` writes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - preamp_rf_8 (kOhm)
+     - 216.8
+     - 240.9
+     - 192.0
+   * - preamp_cf_8 (fF)
+     - 236.7
+     - 270.9
+     - 203.4
+   * - preamp_rise_8 (ns)
+     - 6.27
+     - 5.93
+     - 7.94
+   * - shaper_gain_8
+     - 0.963
+     - 0.964
+     - 0.963
+   * - 1/shaper_w0_8 (ns)
+     - 22.9
+     - 28.3
+     - 18.0
+   * - shaper_q_8
+     - 0.546
+     - 0.526
+     - 0.561
+   * - gain_dc
+     - 5.265
+     - 5.268
+     - 5.258
+   * - gain_zero, gain_pole, gain_pole2 (ns)
+     - 3.45, 12.5, 1.85
+     - 3.85, 15.1, 1.58
+     - 3.74, 10.2, 2.76
+   * - calinj_current (uA)
+     - 5.01
+     - 4.96
+     - 4.93
+   * - blh_rate (1/s)
+     - 513
+     - 273
+     - 856
+   * - blh_filter (us)
+     - 2.01
+     - 2.72
+     - 1.75
+   * - comp_step_rise (mV)
+     - 104.8
+     - 115.7
+     - 93.9
+   * - comp_delay_rise, comp_delay_fall (ns)
+     - 2.92, 4.56
+     - 3.04, 4.76
+     - 2.93, 4.70
+
+Agreement with the transistors at the model's own code, from the sign-off run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model code
+     - HG peak, model (mV)
+     - HG peak, transistors (mV)
+     - hg_peak_error_pct
+     - LG peak error (%)
+     - Peaking, model / transistors (ns)
+     - lg_recovery_pct
+   * - tt
+     - 6
+     - 314.19
+     - 314.88
+     - 0.219
+     - 0.486
+     - 72.0 / 70.95
+     - 0.0060
+   * - ss_cold
+     - 1
+     - 297.46
+     - 301.42
+     - 1.315
+     - 2.015
+     - 71.0 / 69.95
+     - 0.0049
+   * - ff_hot
+     - 13
+     - 325.49
+     - 323.83
+     - 0.513
+     - 0.296
+     - 72.0 / 69.85
+     - 0.0064
+
+The model calibrates one code above the transistor channel at tt and ff_hot (DR21). It has no noise, no charge
+kick at a code change and no slewing, and it does not model the preamplifier's recovery from saturation.
+
+Calibration logic
+-----------------
+
+rtl/cal_ctrl.sv goes through the kit's stock OpenROAD flow on sky130hd at 200 MHz (flow/cal_ctrl.tcl, ``make
+flow``), timed at the kit's slow and fast Liberty corners with a 5% derate, in the sign-off run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Worst path
+   * - Setup slack, slow corner (ss, 100 C, 1.60 V), 5% derate
+     - 0.42 ns
+     - clock-gate latch to its AND gate
+   * - Hold slack, fast corner (ff, -40 C, 1.95 V), 5% derate
+     - 0.10 ns
+     - first to second stage of the reset synchroniser
+   * - Detailed-route DRC violations
+     - 0
+     -
+   * - Antenna violations
+     - 0
+     -
+   * - Core area
+     - 6241 um2
+     - 2550 um2 of cells, 41% utilisation
+
+The logic bench (tests/logic_tb.sv, run by benches/logic.tcl) runs cal_ctrl inside the model with each committed
+parameter set. It checks the code against the best code of the model, cal_done within 3 us, a new search on every
+reset, resets during a search and at the end of an injection, false comparator highs in the search and in the
+check trial, a comparator stuck high and stuck low, and the clock gated after cal_done. It printed 0 failures and
+no unknown output after reset in the sign-off run. The codes on the model are 6, 1 and 13 at tt, ss_cold and
+ff_hot.
+
 Crossings
 ---------
 
 ``make crossings`` runs the channel bench and the four loop benches at the crossings of transistor corner, supply,
 temperature and passive corner that benches/crossings.toml adds to the channel's corners. It is not part of CI.
-The run with the extracted preamplifier met every row at each crossing.
+The run with the extracted preamplifier and the current logic (cal_done 2.249 us after reset release at each
+crossing) met every row at each crossing.
 
 .. list-table::
    :header-rows: 1
@@ -319,9 +520,9 @@ The run with the extracted preamplifier met every row at each crossing.
 Mismatch
 --------
 
-``make peaking-mismatch`` runs the channel bench over 30 fixed mismatch seeds at tt (benches/mismatch.toml) and
-prints each sample and the worst of each figure. It is not part of CI. In the run with the extracted preamplifier
-every sample met every row.
+``make peaking-mismatch`` runs the channel bench over 30 fixed mismatch seeds at tt (benches/mismatch.toml), in
+which signoff sim judges each row on its worst sample, and then prints a table of every sample. It is not part of
+CI. In the run with the extracted preamplifier and the current logic every sample met every row.
 
 .. list-table::
    :header-rows: 1
@@ -353,5 +554,7 @@ two codes moves with the comparator's and the baseline's offsets, so the code st
 Open items
 ----------
 
-signoff/pending holds one row for each open item with its reason. It lists the self-checking logic bench with the
-reset test under signoff, and the planted logic fault. The figures of ``make plots`` are not remade in CI.
+signoff/pending holds one row for each open item with its reason, and it is empty: every row of the
+specification is met at every corner, the stretch rows too. The following are not part of CI and were run by hand
+for the figures above: ``make crossings``, ``make peaking-mismatch``, ``make plots`` and ``make model-params``. The
+gains are given per charge from the injection source, about 5% below the gain per charge at the input (DR20).

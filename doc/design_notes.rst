@@ -57,8 +57,10 @@ Bias
 Calibration
    The threshold is 20% of the calibration pulse, not 40%. At 40% the pulse's amplitude, which falls as the shaper
    slows, nearly cancelled the widening of the pulse, and the count moved one cycle for two codes. The target
-   count of 29 was placed from channel runs at each corner with the drawn Cf. Reset holds the arrays at code 15 with sample low,
-   and the search sets code 8 on its first cycle.
+   count of 29 was placed from channel runs at each corner with the drawn Cf. Reset holds the arrays at code 15
+   with sample low. The search sets code 8 on its first cycle and then waits 48 cycles with sample high before
+   its first trial, so that the tail of a pulse cut short by a reset has died away (DR19). A calibration takes
+   2.25 us, or 2.65 us with the repeat.
 
 Design failures
 ---------------
@@ -255,42 +257,9 @@ Crossings
 ---------
 
 ``make crossings`` runs the four loop benches and the channel bench at the crossings of transistors, supply and
-passives, from benches/crossings.toml, which adds them as corners to signoff/laishape.toml. The run below had the
-extracted preamplifier. Every row is met at each crossing, and the code stays within 1 to 14.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Code
-     - Peaking (ns)
-     - HG (mV/fC)
-     - LG (mV/fC)
-     - Phase margin, preamp / shaper / gain / baseline (deg)
-   * - ss, 1.6 V, 0 C, passives low
-     - 14
-     - 66.5
-     - 9.88
-     - 1.95
-     - 63.2 / 76.7 / 89.5 / 89.6
-   * - ff, 1.6 V, 70 C, passives low
-     - 12
-     - 68.4
-     - 10.36
-     - 2.06
-     - 58.7 / 75.8 / 91.2 / 88.2
-   * - ff, 2.0 V, 70 C, passives high
-     - 1
-     - 74.8
-     - 9.61
-     - 2.01
-     - 67.3 / 82.6 / 95.4 / 89.0
-   * - tt, 1.8 V, 70 C, passives low
-     - 13
-     - 69.1
-     - 10.17
-     - 2.02
-     - 57.8 / 75.6 / 90.5 / 89.3
+passives, from benches/crossings.toml, which adds them as corners to signoff/laishape.toml. The datasheet lists
+the figures of the last run, with the extracted preamplifier and the current logic. Every row is met at each
+crossing, and the code stays within 1 to 14.
 
 Before the trim included Rf, the same crossings ended at code 0 or 15, with 64.43 ns at ss and low passives and an
 LG gain of 2.25 mV/fC at ff with high passives.
@@ -302,29 +271,7 @@ Mismatch
 with the extracted preamplifier). signoff sim judges each row on its worst sample, and benches/mismatch.tcl then
 prints the figures of every sample as a table. Every sample meets every row.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Smallest
-     - Largest
-     - Limit
-   * - Peaking time (ns)
-     - 67.7 (sample 28)
-     - 73.9 (sample 7)
-     - 64.4 to 75.6
-   * - HG gain (mV/fC)
-     - 9.65 (sample 6)
-     - 10.27 (sample 9)
-     - 8.8 to 11.2
-   * - Code
-     - 5
-     - 7
-     - 1 to 14
-   * - cal_fault
-     - 0
-     - 0
-     - 0
+The datasheet lists the smallest and largest of each figure from the last run, with the current logic.
 
 The spread of 6.2 ns comes mostly from the code step: samples at code 7 sit near 73 ns and samples at code 5 near
 68 ns, because the count at the boundary between two codes moves with the comparator's and the baseline's offsets.
@@ -440,9 +387,12 @@ drawn and the powerup bench gained its two calibrations. The baseline bench runs
 transient. The powerup bench keeps the clock static with reset held until 100 ns before the first release and
 bounds its step to 100 ns, as DR7 asks, and the baseline bench holds reset throughout.
 
-The whole of ``.ci/run`` on a fresh clone with an empty HOME took 12 min 35 s on 8 cores (68 min of CPU), with
-the preamplifier's layout built from its script. signoff/laishape.toml ended SIGNOFF OPEN with only the rows of
-signoff/pending open, and signoff/preamp.toml ended SIGNOFF PASS.
+The whole of ``.ci/run`` on a fresh clone of commit 633a038 with an empty HOME took 24 min 49 s on 8 cores, with
+the preamplifier's layout, the model, the logic bench and the flow built from source. In signoff/laishape.toml the
+rows took 826 s and the three planted faults 644 s, most of it the calibration-source fault, which reruns the
+channel bench at each corner. Both configurations ended SIGNOFF PASS, and signoff/pending was empty. The model
+bench takes about 47 s of CPU per corner, the logic bench 42 s, and the flow about 100 s on two threads, each
+measured alone at tt with ``signoff sim``. CPU time was not measured for the whole run.
 
 Real-number model
 -----------------
@@ -542,67 +492,7 @@ each point is weighted by the inverse of its magnitude.
        0.5 V in 30 ns and back in 150 ns give the delays
      -
 
-Values at code 8 from ``make model-params``:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - tt
-     - ss_cold
-     - ff_hot
-   * - preamp_rf_8 (kOhm)
-     - 216.8
-     - 240.9
-     - 192.0
-   * - preamp_cf_8 (fF)
-     - 236.7
-     - 270.9
-     - 203.4
-   * - preamp_rise_8 (ns)
-     - 6.27
-     - 5.93
-     - 7.94
-   * - shaper_gain_8
-     - 0.963
-     - 0.964
-     - 0.963
-   * - 1/shaper_w0_8 (ns)
-     - 22.9
-     - 28.3
-     - 18.0
-   * - shaper_q_8
-     - 0.546
-     - 0.526
-     - 0.561
-   * - gain_dc
-     - 5.265
-     - 5.268
-     - 5.258
-   * - gain_zero, gain_pole, gain_pole2 (ns)
-     - 3.45, 12.5, 1.85
-     - 3.85, 15.1, 1.58
-     - 3.74, 10.2, 2.76
-   * - calinj_current (uA)
-     - 5.01
-     - 4.96
-     - 4.93
-   * - blh_rate (1/s)
-     - 513
-     - 273
-     - 856
-   * - blh_filter (us)
-     - 2.01
-     - 2.72
-     - 1.75
-   * - comp_step_rise (mV)
-     - 104.8
-     - 115.7
-     - 93.9
-   * - comp_delay_rise, comp_delay_fall (ns)
-     - 2.92, 4.56
-     - 3.04, 4.76
-     - 2.93, 4.70
+The values at code 8 for each corner are listed in the datasheet.
 
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -613,44 +503,8 @@ the HG peaks above their baselines. Of the 218 fF that the injection source sees
 input and the rest is the capacitor's parasitic to vss and fb. The bench therefore sizes the step from the coupling
 that the preamplifier run measures, and the source delivers 31.4 to 31.8 fC. The channel and linearity benches take
 the charge from the source current, so their gains in mV/fC are per source charge, about 5% below the gain per charge
-at the input. The figures below come from ``make model-params``. The transistor channel calibrates to codes 5, 1 and
-12 at tt, ss_cold and ff_hot.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Model code
-     - HG peak, model (mV)
-     - HG peak, transistors (mV)
-     - hg_peak_error_pct
-     - LG peak error (%)
-     - Peaking, model / transistors (ns)
-     - lg_recovery_pct
-   * - tt
-     - 6
-     - 314.19
-     - 314.88
-     - 0.219
-     - 0.486
-     - 72.0 / 70.95
-     - 0.0060
-   * - ss_cold
-     - 1
-     - 297.46
-     - 301.42
-     - 1.315
-     - 2.015
-     - 71.0 / 69.95
-     - 0.0049
-   * - ff_hot
-     - 13
-     - 325.49
-     - 323.83
-     - 0.513
-     - 0.296
-     - 72.0 / 69.85
-     - 0.0064
+at the input (DR20). The transistor channel calibrates to codes 5, 1 and 12 at tt, ss_cold and ff_hot. The
+datasheet lists the figures at each corner.
 
 The model bench takes about 46 s of CPU per corner, of which the transistor front end takes 16 s, and one model run
 takes 1.8 s.
@@ -705,31 +559,7 @@ same latch and AND with characterised gating checks. The RTL keeps the discrete 
 and meets it, and because a kit cell in the RTL would need its own model in Icarus and in the channel's d_cosim
 runs.
 
-.. list-table:: Flow results (``signoff sim signoff/laishape.toml flow`` on the RTL with the wait after reset, routed layout)
-   :header-rows: 1
-   :widths: 45 20 35
-
-   * - Figure
-     - Value
-     - Worst path
-   * - Setup slack, slow corner
-     - 0.42 ns
-     - latch to clock-gating AND
-   * - Hold slack, fast corner
-     - 0.10 ns
-     - reset synchroniser to a removal check
-   * - Detailed-route DRC violations
-     - 0
-     -
-   * - Antenna violations
-     - 0
-     -
-   * - Core area
-     - 6241 um2
-     - 2326 um2 of cells, 37% utilisation
-   * - Run time
-     - 99 s
-     - 123 s of CPU on two threads
+The datasheet lists the flow's results.
 
 In the run before the wait after reset was added, the worst register-to-register setup slack at the slow corner
 was 0.84 ns, from count through the tolerance compare to sample, and the design held 37 registers and latches and

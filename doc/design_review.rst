@@ -5,7 +5,8 @@ The architecture was reviewed before design work by reviewers who had no part in
 requirements and the plan. They worked concrete cases through it and reported faults that they could show. Each
 finding below was checked by recomputing it, and the architecture was changed as shown. No requirement was eased.
 DR9 to DR18 come from a second reading of the plan and the specification, from the channel as first built, and
-from a review of the trim and preamplifier change by a reviewer who had no part in it.
+from a review of the trim and preamplifier change by a reviewer who had no part in it. DR19 to DR22 were found
+while the real-number model, its logic bench and the flow of cal_ctrl were built.
 
 .. list-table::
    :header-rows: 1
@@ -143,3 +144,35 @@ from a review of the trim and preamplifier change by a reviewer who had no part 
      - minor
      - The bench measures against vref in the same run.
      - powerup bench ``settle_ms`` at every corner.
+   * - DR19
+     - A 20 ns reset 100 ns after the third injection of a search ended in cal_fault with code 8 at tt and
+       ss_cold on the model. The new search sampled its first threshold on the tail of the aborted pulse (0.557 V
+       against a 0.496 V baseline at tt).
+     - major
+     - cal_ctrl waits 48 cycles (240 ns) with sample high after every reset release, so a calibration takes
+       2.25 us, or 2.65 us with the repeat. The channel bench's test pulses moved 0.3 us later to leave room for
+       the repeat.
+     - logic bench, the resets during a search and at the end of an injection at each parameter set. Channel
+       bench ``cal_done_us`` at every corner.
+   * - DR20
+     - The channel and linearity benches take the charge from the injection source's current, which also charges
+       the extracted inj net (about 11 fF of 218 fF at tt). The gain per charge at the input is about 5% above
+       the printed gain, near 10.9 mV/fC at ff_hot.
+     - minor
+     - No change to the benches, because a deck cannot part the charge through Cinj from the rest. The model
+       bench measures the coupling in its preamplifier run and drives 30 fC at the input, and the datasheet
+       states both.
+     - model bench ``inject_cap_ff`` and ``inject_source_cap_ff`` at every corner.
+   * - DR21
+     - The model calibrates one code above the transistors at tt and ff_hot (6 against 5, 13 against 12).
+     - minor
+     - None in the model. The count at the boundary between two codes differs by about one cycle, the agreement
+       row compares both at the model's code, and the logic bench accepts a code within one step of the model's
+       best.
+     - model bench ``code`` against the channel bench's code at every corner.
+   * - DR22
+     - Yosys maps the clock gate to a plain latch and an AND rather than the kit's integrated clock-gating cell.
+     - minor
+     - None. OpenSTA checks the gating at the AND at both corners and meets it, and a kit cell in the RTL would
+       need its own model in Icarus and in the channel's d_cosim runs.
+     - flow bench ``setup_slack_ns`` and ``hold_slack_ns``.
