@@ -1,43 +1,10 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [info script]] decks.tcl]
+
 proc fail {message} {
     puts stderr "model bench: $message"
     exit 1
-}
-
-proc read_file {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc deck {title root parents benches {params {}}} {
-    set lines [list $title ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
-    foreach parent $parents {
-        lappend lines [string map [list {$ROOT} $root] [read_file [file join $root circuits $parent.spice]]]
-    }
-    lappend lines {*}$params
-    foreach bench $benches {
-        lappend lines [read_file [file join $root benches $bench]]
-    }
-    lappend lines .end
-    return [join $lines "\n"]
-}
-
-proc run_ngspice {path} {
-    if {[catch {exec ngspice -b $path 2>@1} output]} {
-        error "ngspice failed on [file tail $path]: [lindex [split $output \n] end]"
-    }
-    foreach line [split $output "\n"] {
-        if {[regexp {^\s*(Error|ERROR)\b|^error:|Timestep too small|simulation\(s\) aborted} $line]} {
-            error "ngspice reported '$line' in [file tail $path]"
-        }
-    }
-    return $output
 }
 
 # the last value printed as "name = number"

@@ -1,15 +1,10 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [info script]] decks.tcl]
+
 proc fail {message} {
     puts stderr "noise bench: $message"
     exit 1
-}
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # code of a clean calibration run
@@ -27,32 +22,6 @@ proc calibrated_code {log} {
         error "the calibration run printed code $code, which is no 4-bit code"
     }
     return [expr {int($code)}]
-}
-
-# bench files are read in whole, so their own includes get the benches folder's path
-proc deck {title root parents benches {params {}}} {
-    set lines [list $title ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
-    foreach parent $parents {
-        lappend lines [string map [list {$ROOT} $root] [read_file [file join $root circuits $parent.spice]]]
-    }
-    lappend lines {*}$params
-    foreach bench $benches {
-        lappend lines [regsub -all -line {^\.include (\S+)$} [read_file [file join $root benches $bench]] ".include $root/benches/\\1"]
-    }
-    lappend lines .end
-    return [join $lines "\n"]
-}
-
-proc run_ngspice {path} {
-    if {[catch {exec ngspice -b $path 2>@1} output]} {
-        fail "ngspice failed on [file tail $path]: [lindex [split $output \n] end]"
-    }
-    foreach line [split $output "\n"] {
-        if {[regexp {^\s*(Error|ERROR)\b|^error:|Timestep too small|simulation\(s\) aborted} $line]} {
-            fail "ngspice reported '$line' in [file tail $path]"
-        }
-    }
-    return $output
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -73,7 +42,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         [deck "laishape noise: calibration run" $root {shaper gain frontend cal_ctrl channel} {fixture.spice channel_pins.spice noise_calibrate.spice}]]
     close $handle
     cd $folder
-    set log [run_ngspice $calibrate]
+    if {[catch {run_ngspice $calibrate} log]} {
+        fail $log
+    }
     if {[catch {calibrated_code $log} code]} {
         fail $code
     }
@@ -88,7 +59,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set handle [open $estimate w]
     puts $handle [deck "laishape noise: front end at code $code" $root {shaper gain frontend} {fixture.spice noise_frontend.spice} $bits]
     close $handle
-    set log [run_ngspice $estimate]
+    if {[catch {run_ngspice $estimate} log]} {
+        fail $log
+    }
     foreach name {gain_mv_fc noise_uv enc_e} {
         if {![regexp -line "^$name = (\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
             fail "the noise run printed no $name"

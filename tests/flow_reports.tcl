@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests table.tcl]
 source [file join $root flow cal_ctrl.tcl]
 
 proc case {name} {
@@ -29,16 +30,4 @@ set expected {
     {core_area [case flow_metrics.json]} 6240.99
     {core_area [case flow_metrics_no_area.json]} error
 }
-set failures 0
-foreach {command wanted} $expected {
-    set status [catch $command result]
-    set got [expr {$status ? "error" : $result}]
-    if {$got ne $wanted} {
-        incr failures
-        puts "FAIL $command: got $got, wanted $wanted"
-    } else {
-        puts "pass $command"
-    }
-}
-puts "failures = $failures"
-exit [expr {$failures > 0}]
+run_table $expected

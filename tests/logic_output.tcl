@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests table.tcl]
 source [file join $root benches logic.tcl]
 
 proc case {name} {
@@ -27,16 +28,4 @@ set expected {
     {logic_totals [list tt [case logic_unknown.log] ss_cold [case logic_clean.log] ff_hot [case logic_failures.log]]} {failures 6 unknown_outputs 3}
     {logic_totals [list tt [case logic_clean.log] ss_cold [case logic_garbled.log]]} error
 }
-set failures 0
-foreach {command wanted} $expected {
-    set status [catch $command result]
-    set got [expr {$status ? "error" : $result}]
-    if {$got ne $wanted} {
-        incr failures
-        puts "FAIL $command: got $got, wanted $wanted"
-    } else {
-        puts "pass $command"
-    }
-}
-puts "failures = $failures"
-exit [expr {$failures > 0}]
+run_table $expected

@@ -39,7 +39,9 @@ puts $handle [deck "laishape plots: front end at code $code" $root {shaper gain 
     {fixture.spice ../doc/plots/frontend.spice} $bits]
 close $handle
 cd $env(SIGNOFF_DIR)
-set log [run_ngspice $path]
+if {[catch {run_ngspice $path} log]} {
+    fail $log
+}
 foreach name {hg_inl_pct noise_uv} {
     if {![regexp -line "^$name = (\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
         fail "the front-end run printed no $name"
