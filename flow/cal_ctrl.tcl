@@ -5,15 +5,7 @@ proc fail {message} {
     exit 1
 }
 
-proc read_file {path} {
-    if {![file readable $path]} {
-        error "[file tail $path] is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join [file dirname [info script]] .. benches decks.tcl]
 
 # worst slack of the paths in one report_checks report, on the named corner alone
 proc worst_slack {report corner} {

@@ -4,10 +4,6 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests table.tcl]
 source [file join $root flow cal_ctrl.tcl]
 
-proc case {name} {
-    return [read_file [file join $::root tests cases $name]]
-}
-
 set expected {
     {worst_slack [case flow_setup_slow.rpt] slow} 0.43
     {worst_slack [case flow_setup_violated.rpt] slow} -0.14

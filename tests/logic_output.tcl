@@ -4,17 +4,6 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests table.tcl]
 source [file join $root benches logic.tcl]
 
-proc case {name} {
-    set path [file join $::root tests cases $name]
-    if {![file readable $path]} {
-        error "$name is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 set expected {
     {logic_figures [case logic_clean.log]} {failures 0 unknown_outputs 0}
     {logic_figures [case logic_failures.log]} {failures 3 unknown_outputs 0}

@@ -1,3 +1,11 @@
+source [file join [file dirname [info script]] .. benches decks.tcl]
+
+set case_folder [file normalize [file join [file dirname [info script]] cases]]
+
+proc case {name} {
+    return [read_file [file join $::case_folder $name]]
+}
+
 # each command of the table against its wanted result, or "error" where it must fail
 proc run_table {expected} {
     set failures 0
