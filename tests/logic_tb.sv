@@ -133,7 +133,7 @@ module logic_tb;
   function automatic logic [39:0] logic_state();
     return {dut.control.reset_sync, dut.control.comp_sync, dut.control.phase, dut.control.trial,
             dut.control.count, dut.control.failed, dut.control.repeat_used, dut.control.kept,
-            dut.control.started, dut.control.code, dut.control.cal_en, dut.control.sample,
+            dut.control.started, dut.control.waiting, dut.control.code, dut.control.cal_en, dut.control.sample,
             dut.control.cal_done, dut.control.cal_fault};
   endfunction
 
