@@ -392,7 +392,9 @@ the preamplifier's layout, the model, the logic bench and the flow built from so
 rows took 826 s and the three planted faults 644 s, most of it the calibration-source fault, which reruns the
 channel bench at each corner. Both configurations ended SIGNOFF PASS, and signoff/pending was empty. The model
 bench takes about 47 s of CPU per corner, the logic bench 42 s, and the flow about 100 s on two threads, each
-measured alone at tt with ``signoff sim``. CPU time was not measured for the whole run.
+measured alone at tt with ``signoff sim``. CPU time was not measured for the whole run. A second ``.ci/run`` on a
+fresh clone of commit 80139c1, after the deck helpers were shared, took 25 min 10 s, gave the same figures, and
+again ended SIGNOFF PASS for both configurations.
 
 Real-number model
 -----------------
