@@ -1,27 +1,15 @@
 #!/usr/bin/env tclsh
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests table.tcl]
 source [file join $root benches noise.tcl]
 
-set expected {
-    noise_code_5.log 5
-    noise_code_0.log 0
-    noise_code_fault.log error
-    noise_code_missing.log error
-    noise_code_garbled.log error
-    noise_code_range.log error
-    noise_code_no_flag.log error
+run_table {
+    {calibrated_code [case noise_code_5.log]} 5
+    {calibrated_code [case noise_code_0.log]} 0
+    {calibrated_code [case noise_code_fault.log]} error
+    {calibrated_code [case noise_code_missing.log]} error
+    {calibrated_code [case noise_code_garbled.log]} error
+    {calibrated_code [case noise_code_range.log]} error
+    {calibrated_code [case noise_code_no_flag.log]} error
 }
-set failures 0
-foreach {name wanted} $expected {
-    set status [catch {calibrated_code [read_file [file join $root tests cases $name]]} result]
-    set got [expr {$status ? "error" : $result}]
-    if {$got ne $wanted} {
-        incr failures
-        puts "FAIL $name: got $got, wanted $wanted"
-    } else {
-        puts "pass $name"
-    }
-}
-puts "failures = $failures"
-exit [expr {$failures > 0}]
