@@ -5,6 +5,7 @@ laishape baseline: high-gain baseline against vref before any trim, clock static
 .include ../circuits/cal_ctrl.spice
 .include ../circuits/channel.spice
 .include fixture.spice
+.include supplies.spice
 
 vclock clk 0 0
 * a reset edge at 5 ns puts the logic in its reset state, which it then keeps

@@ -3,14 +3,15 @@ laishape baseline-holder loop: tian probe between the holder's output and the sh
 .include ../circuits/gain.spice
 .include ../circuits/frontend.spice
 .include fixture.spice
+.include supplies.spice
 
 * code 6, injection and sampling idle
-vhigh high 0 {vdd}
-vidle idle 0 0
+vhigh high vss {vdd}
+vidle idle vss 0
 vinject injects 0 0
 rinject injects inj 50
-xfrontend in inj hg lg iref idle high high idle idle idle comp loop_y loop_x vdda vddd 0 frontend
-ccomp comp 0 5f
+xfrontend in inj hg lg iref idle high high idle idle idle comp loop_y loop_x vin_ref vdda vddd vss frontend
+ccomp comp vss 5f
 
 vloop loop_y loop_x dc 0 ac 1
 iloop 0 loop_x dc 0 ac 0

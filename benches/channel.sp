@@ -5,6 +5,7 @@ laishape channel: calibration after reset release, then 30 fC and 300 fC pulses
 .include ../circuits/cal_ctrl.spice
 .include ../circuits/channel.spice
 .include fixture.spice
+.include supplies.spice
 
 .param trelease=0.5u tsmall=3.5u tlarge=4.5u vsmall=0.1373 vlarge=1.373
 
@@ -22,7 +23,7 @@ rinject injects inj 50
 .include channel_pins.spice
 
 .control
-save v(supplya) v(hg) v(lg) v(inj) v(rst_n) v(cal_done) v(cal_fault) v(code0) v(code1) v(code2) v(code3) i(vsupplya) i(vsupplyd) i(vinject)
+save v(supplya) v(hg) v(lg) v(inj) v(rst_n) v(cal_done) v(cal_fault) v(code0) v(code1) v(code2) v(code3) i(vsupplya) i(vsupplyd) i(vsupplyr) i(vinject)
 tran 50p 6.1u 0 100p
 let half = v(supplya)[0] / 2
 
@@ -60,7 +61,8 @@ echo "lg_gain_mv_fc = $&lg_gain_mv_fc"
 * supply power after calibration, before the pulses
 meas tran ianalog avg i(vsupplya) from=3.1u to=3.49u
 meas tran idigital avg i(vsupplyd) from=3.1u to=3.49u
-let power_mw = -(ianalog + idigital) * v(supplya)[0] * 1e3
+meas tran iinput avg i(vsupplyr) from=3.1u to=3.49u
+let power_mw = -(ianalog + idigital + iinput) * v(supplya)[0] * 1e3
 echo "power_mw = $&power_mw"
 
 * baseline shifts over the calibration and after the 300 fC overload, as magnitudes

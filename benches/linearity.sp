@@ -5,6 +5,7 @@ laishape linearity: calibration, then 10 to 60 fC and 100 to 300 fC pulses 1 us 
 .include ../circuits/cal_ctrl.spice
 .include ../circuits/channel.spice
 .include fixture.spice
+.include supplies.spice
 
 .param trelease=0.3u
 

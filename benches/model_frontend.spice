@@ -1,23 +1,16 @@
 * transistor front end at the model's calibrated code, one test charge
-vsupplya supplya 0 {vdd}
-rbonda supplya vdda 0.5
-vsupplyd supplyd 0 {vdd}
-rbondd supplyd vddd 0.5
-iref vdda iref 10u
-cdetector in 0 5p
-ileak 0 in 1n
-chg hg 0 1p
-clg lg 0 1p
+.include fixture.spice
+.include supplies.spice
 
-vbit0 nbit0 0 {vdd*bit0}
-vbit1 nbit1 0 {vdd*bit1}
-vbit2 nbit2 0 {vdd*bit2}
-vbit3 nbit3 0 {vdd*bit3}
-vidle idle 0 0
+vbit0 nbit0 vss {vdd*bit0}
+vbit1 nbit1 vss {vdd*bit1}
+vbit2 nbit2 vss {vdd*bit2}
+vbit3 nbit3 vss {vdd*bit3}
+vidle idle vss 0
 vinject injects 0 pwl(0 0 0.3u 0 0.301u {inject_step})
 rinject injects inj 50
-xfrontend in inj hg lg iref nbit0 nbit1 nbit2 nbit3 idle idle comp vplus vplus vdda vddd 0 frontend
-ccomp comp 0 5f
+xfrontend in inj hg lg iref nbit0 nbit1 nbit2 nbit3 idle idle comp vplus vplus vin_ref vdda vddd vss frontend
+ccomp comp vss 5f
 
 .control
 save hg lg inj vinject#branch

@@ -3,12 +3,14 @@ vsupplya supplya 0 {vdd}
 rbonda supplya vdda 0.5
 vsupplyd supplyd 0 {vdd}
 rbondd supplyd vddd 0.5
+vsupplyr supplyr 0 {vdd}
+rbondr supplyr vin_ref 0.5
 iref vdda iref 10u
 xbias iref vbn vbnc vbp vbpc vref vthstep vdda 0 bias
 
 * detector, input wiring and the test current
-cdetector in 0 5p
-ileak 0 in 1n
+cdetector in vin_ref 5p
+ileak vin_ref in 1n
 cwin in 0 150f
 iprobe 0 in dc 0 ac 1
 
@@ -25,7 +27,7 @@ vbitb0 bitb0 0 {vdd}
 vbitb1 bitb1 0 {vdd}
 vbitb2 bitb2 0 {vdd}
 vbitb3 bitb3 0 0
-xpreamp in inj pre pre bit0 bit1 bit2 bit3 bitb0 bitb1 bitb2 bitb3 vbn vbnc vbp vbpc vdda 0 preamp
+xpreamp in inj pre pre bit0 bit1 bit2 bit3 bitb0 bitb1 bitb2 bitb3 vbn vbnc vbp vbpc vin_ref vdda 0 preamp
 cwpre pre 0 40f
 
 * shaper input resistor into its virtual ground, held at vref

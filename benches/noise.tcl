@@ -39,7 +39,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set calibrate [file join $folder calibrate.sp]
     set handle [open $calibrate w]
     puts $handle [string map [list "$root/build/logic/cal_ctrl.vvp" ./cal_ctrl.vvp] \
-        [deck "laishape noise: calibration run" $root {shaper gain frontend cal_ctrl channel} {fixture.spice channel_pins.spice noise_calibrate.spice}]]
+        [deck "laishape noise: calibration run" $root {shaper gain frontend cal_ctrl channel} {fixture.spice supplies.spice channel_pins.spice noise_calibrate.spice}]]
     close $handle
     cd $folder
     if {[catch {run_ngspice $calibrate} log]} {
@@ -57,7 +57,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     set estimate [file join $folder enc.sp]
     set handle [open $estimate w]
-    puts $handle [deck "laishape noise: front end at code $code" $root {shaper gain frontend} {fixture.spice noise_frontend.spice} $bits]
+    puts $handle [deck "laishape noise: front end at code $code" $root {shaper gain frontend} {fixture.spice supplies.spice noise_frontend.spice} $bits]
     close $handle
     if {[catch {run_ngspice $estimate} log]} {
         fail $log

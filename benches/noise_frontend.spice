@@ -1,16 +1,16 @@
 * front end at the calibrated code: its gain at 30 fC, then .noise at the high-gain output
-vbit0 nbit0 0 {vdd*bit0}
-vbit1 nbit1 0 {vdd*bit1}
-vbit2 nbit2 0 {vdd*bit2}
-vbit3 nbit3 0 {vdd*bit3}
-vidle idle 0 0
+vbit0 nbit0 vss {vdd*bit0}
+vbit1 nbit1 vss {vdd*bit1}
+vbit2 nbit2 vss {vdd*bit2}
+vbit3 nbit3 vss {vdd*bit3}
+vidle idle vss 0
 * shot noise of the 1 nA leakage, 2qI, as the thermal noise of 2kT/qI held at 27 C and blocked for dc
 rshot in shot 51.7meg temp=27
-cshot shot 0 1u
+cshot shot vin_ref 1u
 vinject injects 0 dc 0 ac 1 pwl(0 0 0.3u 0 0.301u 0.1373)
 rinject injects inj 50
-xfrontend in inj hg lg iref nbit0 nbit1 nbit2 nbit3 idle idle comp vplus vplus vdda vddd 0 frontend
-ccomp comp 0 5f
+xfrontend in inj hg lg iref nbit0 nbit1 nbit2 nbit3 idle idle comp vplus vplus vin_ref vdda vddd vss frontend
+ccomp comp vss 5f
 
 .control
 save v(hg) i(vinject)

@@ -11,16 +11,12 @@ laishape power-up: supply ramp from 0 V with the logic in reset, then calibratio
 .csparam tpulse={tpulse}
 .csparam tstop={tstop}
 
-* 1 us supply and reference ramps, each supply through its bond wire
+* 1 us supply and reference ramps
 vsupplya supplya 0 pwl(0 0 1u {vdd})
-rbonda supplya vdda 0.5
 vsupplyd supplyd 0 pwl(0 0 1u {vdd})
-rbondd supplyd vddd 0.5
-iref vdda iref pwl(0 0 1u 10u)
-cdetector in 0 5p
-ileak 0 in 1n
-chg hg 0 1p
-clg lg 0 1p
+vsupplyr supplyr 0 pwl(0 0 1u {vdd})
+iref supplya iref pwl(0 0 1u 10u)
+.include fixture.spice
 
 * 200 MHz clock from 20 cycles before the first release, 100 ps edges through 50 ohm
 vclock clocks 0 pulse(0 {vdd} {trelease-100n} 100p 100p 2.4n 5n)

@@ -3,19 +3,21 @@ laishape preamplifier alone: tian probe between its output and feedback network,
 
 vsupplya supplya 0 {vdd}
 rbonda supplya vdda 0.5
+vsupplyr supplyr 0 {vdd}
+rbondr supplyr vin_ref 0.5
 iref vdda iref 10u
 xbias iref vbn vbnc vbp vbpc vref vthstep vdda 0 bias
 
 * detector, 5 pF with 1 nA of leakage into the input
-cdetector in 0 5p
-ileak 0 in 1n
+cdetector in vin_ref 5p
+ileak vin_ref in 1n
 
 * injection idle
 vinject injects 0 0
 rinject injects inj 50
 
 * code 6
-xpreamp in inj loop_x loop_y 0 vdda vdda 0 vdda 0 0 vdda vbn vbnc vbp vbpc vdda 0 preamp
+xpreamp in inj loop_x loop_y 0 vdda vdda 0 vdda 0 0 vdda vbn vbnc vbp vbpc vin_ref vdda 0 preamp
 vloop loop_y loop_x dc 0 ac 1
 iloop 0 loop_x dc 0 ac 0
 

@@ -4,13 +4,15 @@ laishape shaper loop: tian probe between the shaper output and its feedback netw
 
 vsupplya supplya 0 {vdd}
 rbonda supplya vdda 0.5
+vsupplyr supplyr 0 {vdd}
+rbondr supplyr vin_ref 0.5
 iref vdda iref 10u
 xbias iref vbn vbnc vbp vbpc vref vthstep vdda 0 bias
 
 * preamplifier with the 5 pF detector and 1 nA of leakage, injection idle
-xpreamp in inj pre pre 0 vdda vdda 0 vdda 0 0 vdda vbn vbnc vbp vbpc vdda 0 preamp
-cdetector in 0 5p
-ileak 0 in 1n
+xpreamp in inj pre pre 0 vdda vdda 0 vdda 0 0 vdda vbn vbnc vbp vbpc vin_ref vdda 0 preamp
+cdetector in vin_ref 5p
+ileak vin_ref in 1n
 vinject injects 0 0
 rinject injects inj 50
 cwpre pre 0 40f

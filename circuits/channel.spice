@@ -1,7 +1,10 @@
-.subckt channel in inj hg lg iref clk rst_n cal_done cal_fault code0 code1 code2 code3 vdda vddd vss
+.subckt channel in inj hg lg iref clk rst_n cal_done cal_fault code0 code1 code2 code3 vin_ref vdda vddd vss
 
-xfrontend in inj hg lg iref code0_d code1_d code2_d code3_d cal_en_d sample_d comp vplus vplus vdda vddd vss frontend
+xfrontend in inj hg lg iref code0_d code1_d code2_d code3_d cal_en_d sample_d comp vplus vplus vin_ref vdda vddd vss frontend
 xlogic clk_b rst_n_b comp_b code0_d code1_d code2_d code3_d cal_en_d sample_d cal_done_d cal_fault_d vddd vss cal_ctrl
+
+* on-die decoupling
+xdecap vdda vddd vss decap
 
 * inputs to the logic
 xclkbuf clk vss vss vddd vddd clk_b sky130_fd_sc_hd__buf_2

@@ -1,8 +1,8 @@
-.subckt frontend in inj hg lg iref code0_d code1_d code2_d code3_d cal_en_d sample_d comp vplus blh_out vdda vddd vss
+.subckt frontend in inj hg lg iref code0_d code1_d code2_d code3_d cal_en_d sample_d comp vplus blh_out vin_ref vdda vddd vss
 
 * analog blocks
 xbias iref vbn vbnc vbp vbpc vref vthstep vdda vss bias
-xpreamp in inj pre pre code0_a code1_a code2_a code3_a codeb0_a codeb1_a codeb2_a codeb3_a vbn vbnc vbp vbpc vdda vss preamp
+xpreamp in inj pre pre code0_a code1_a code2_a code3_a codeb0_a codeb1_a codeb2_a codeb3_a vbn vbnc vbp vbpc vin_ref vdda vss preamp
 xcalinj cal_en_a cal_enb_a in vbp vbpc vdda vss calinj
 xshaper pre vplus lg lg vrefbuf code0_a code1_a code2_a code3_a codeb0_a codeb1_a codeb2_a codeb3_a vbn vbp vdda vss shaper
 xgain lg hg hg vref vrefbuf vbn vbp vdda vss gain

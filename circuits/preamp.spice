@@ -1,8 +1,9 @@
-.subckt preamp in inj out fb code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vbn vbnc vbp vbpc vdda vss
+.subckt preamp in inj out fb code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vbn vbnc vbp vbpc vin_ref vdda vss
 
 * input device
 * wide lvt device near weak inversion, sized for series and 1/f noise at 5 pF
-XM1 fold in vdda vdda sky130_fd_pr__pfet_01v8_lvt L=0.7 W=500 nf=40 ad=72.5 as=72.5 pd=511.6 ps=511.6
+* source and well on vin_ref, the pad that the detector returns to, so that the supply is common to both
+XM1 fold in vin_ref vin_ref sky130_fd_pr__pfet_01v8_lvt L=0.7 W=500 nf=40 ad=72.5 as=72.5 pd=511.6 ps=511.6
 
 * folding sink and cascode
 * 20 sink units, long and strongly inverted to keep their noise current low

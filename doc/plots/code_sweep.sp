@@ -3,6 +3,7 @@ laishape plots: peaking time of the front end at each code, 30 fC
 .include ../../circuits/gain.spice
 .include ../../circuits/frontend.spice
 .include ../../benches/fixture.spice
+.include ../../benches/supplies.spice
 
 .param bit0=0 bit1=0 bit2=0 bit3=0
 
@@ -14,7 +15,7 @@ vbit3 nbit3 0 {vdd*bit3}
 vidle idle 0 0
 vinject injects 0 pwl(0 0 0.3u 0 0.301u 0.1373)
 rinject injects inj 50
-xfrontend in inj hg lg iref nbit0 nbit1 nbit2 nbit3 idle idle comp vplus vplus vdda vddd 0 frontend
+xfrontend in inj hg lg iref nbit0 nbit1 nbit2 nbit3 idle idle comp vplus vplus vin_ref vdda vddd vss frontend
 ccomp comp 0 5f
 
 .control

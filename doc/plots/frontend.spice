@@ -7,13 +7,13 @@ vbit3 nbit3 0 {vdd*bit3}
 vidle idle 0 0
 * shot noise of the 1 nA leakage, 2qI, as the thermal noise of 2kT/qI held at 27 C and blocked for dc
 rshot in shot 51.7meg temp=27
-cshot shot 0 1u
+cshot shot vin_ref 1u
 * each step adds 10 fC more than the one before, 45.7 mV per 10 fC on the injection capacitor
 vinject injects 0 dc 0 ac 1 pwl(0 0
 + 0.3u 0 0.301u 0.0457  1.3u 0.0457 1.301u 0.1372  2.3u 0.1372 2.301u 0.2745
 + 3.3u 0.2745 3.301u 0.4575  4.3u 0.4575 4.301u 0.6862  5.3u 0.6862 5.301u 0.9607)
 rinject injects inj 50
-xfrontend in inj hg lg iref nbit0 nbit1 nbit2 nbit3 idle idle comp vplus vplus vdda vddd 0 frontend
+xfrontend in inj hg lg iref nbit0 nbit1 nbit2 nbit3 idle idle comp vplus vplus vin_ref vdda vddd vss frontend
 ccomp comp 0 5f
 .options sparse
 

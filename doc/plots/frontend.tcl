@@ -36,7 +36,7 @@ foreach bit {0 1 2 3} {
 set path [file join $env(SIGNOFF_DIR) frontend.sp]
 set handle [open $path w]
 puts $handle [deck "laishape plots: front end at code $code" $root {shaper gain frontend} \
-    {fixture.spice ../doc/plots/frontend.spice} $bits]
+    {fixture.spice supplies.spice ../doc/plots/frontend.spice} $bits]
 close $handle
 cd $env(SIGNOFF_DIR)
 if {[catch {run_ngspice $path} log]} {

@@ -5,6 +5,7 @@ laishape plots: calibration after reset release, then a 30 fC pulse
 .include ../../circuits/cal_ctrl.spice
 .include ../../circuits/channel.spice
 .include ../../benches/fixture.spice
+.include ../../benches/supplies.spice
 
 * the channel bench's stimulus, stopped after the 30 fC pulse
 .param trelease=0.5u tpulse=3.2u vpulse=0.1373
