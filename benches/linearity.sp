@@ -7,50 +7,51 @@ laishape linearity: calibration, then 10 to 60 fC and 100 to 300 fC pulses 1 us 
 .include fixture.spice
 .include supplies.spice
 
+* inject_cap, the injection capacitor at this corner, is set from a front-end run before this one
 .param trelease=0.3u
+.csparam inject_cap={inject_cap}
 
 vclock clocks 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
 rclock clocks clk 50
 vreset resets 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 {trelease} 0 {trelease+100p} {vdd})
 rreset resets rst_n 50
 
-* a staircase of steps on the injection capacitor (about 219 fF as drawn), each adding the next charge (10 fC per 45.7 mV)
+* a staircase on the injection capacitor, each step adding the next charge: 10, 20, 30, 40, 50, 60, 100, 200, 300 fC
 vinject injects 0 pwl(0 0
-+ 3u 0 3.001u 0.0457  4u 0.0457 4.001u 0.1372  5u 0.1372 5.001u 0.2745
-+ 6u 0.2745 6.001u 0.4575  7u 0.4575 7.001u 0.6862  8u 0.6862 8.001u 0.9607
-+ 9u 0.9607 9.001u 1.4181  10u 1.4181 10.001u 2.333  11u 2.333 11.001u 3.7054)
++ 3u 0 3.001u {10f/inject_cap}  4u {10f/inject_cap} 4.001u {30f/inject_cap}
++ 5u {30f/inject_cap} 5.001u {60f/inject_cap}  6u {60f/inject_cap} 6.001u {100f/inject_cap}
++ 7u {100f/inject_cap} 7.001u {150f/inject_cap}  8u {150f/inject_cap} 8.001u {210f/inject_cap}
++ 9u {210f/inject_cap} 9.001u {310f/inject_cap}  10u {310f/inject_cap} 10.001u {510f/inject_cap}
++ 11u {510f/inject_cap} 11.001u {810f/inject_cap})
 rinject injects inj 50
 
 .include channel_pins.spice
 
 .control
-save v(supplya) v(hg) v(lg) i(vinject)
-tran 100p 11.8u 0 200p
+save v(supplya) v(hg) v(lg) v(inj) v(in) i(vinject)
+tran 100p 12u 0 200p
 
-* one pulse a microsecond from 3 us: charge, then both outputs over their baselines
+* one pulse a microsecond from 3 us: charge through the injection capacitor, then both outputs over their levels
 let charge = vector(10)
+let source_charge = vector(10)
 let hgamp = vector(10)
 let lgamp = vector(10)
-let charge[0] = 0
-let hgamp[0] = 0
-let lgamp[0] = 0
+let charge_settle = 0.7u
+let charge_window = 0.2u
 let k = 1
 while k < 10
-  let tstep = 2e-6 + k * 1e-6
-  let tbase = tstep - 60e-9
-  let tbegin = tstep - 10e-9
-  let tend = tstep + 600e-9
-  meas tran qk integ i(vinject) from=$&tbegin to=$&tend
-  meas tran hgb avg v(hg) from=$&tbase to=$&tbegin
-  meas tran lgb avg v(lg) from=$&tbase to=$&tbegin
-  meas tran hgp max v(hg) from=$&tstep to=$&tend
-  meas tran lgp max v(lg) from=$&tstep to=$&tend
-  let charge[k] = -qk * 1e15
-  let hgamp[k] = hgp - hgb
-  let lgamp[k] = lgp - lgb
+  let pulse_at = 2e-6 + k * 1e-6
+  .include charge.control
+  .include peaking.control
+  let charge[k] = pulse_charge_fc
+  let source_charge[k] = pulse_source_charge_fc
+  let hgamp[k] = hg_peak_mv
+  let lgamp[k] = lg_peak_mv
   let k = k + 1
 end
-print charge hgamp lgamp
+print charge source_charge hgamp lgamp
+let source_charge_fc = source_charge[3]
+echo "source_charge_fc = $&source_charge_fc"
 
 * high gain: 0 to 60 fC, the first seven points
 let q = charge[0,6]

@@ -347,6 +347,56 @@ proc param_lines {params} {
     return $lines
 }
 
+# a parameter file as a dict, # lines skipped: one name and one finite number a line, each name once
+proc read_params {path} {
+    set params [dict create]
+    set number 0
+    foreach line [split [read_file $path] "\n"] {
+        incr number
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 || ![is_number [lindex $words 1]]} {
+            error "[file tail $path] line $number is not a name and a number"
+        }
+        lassign $words name value
+        if {[dict exists $params $name]} {
+            error "[file tail $path] gives $name twice"
+        }
+        dict set params $name [expr {double($value)}]
+    }
+    if {[dict size $params] == 0} {
+        error "[file tail $path] holds no parameter"
+    }
+    return $params
+}
+
+# largest relative difference in % of a set against a reference set with the same names, and its name
+proc params_change {params reference} {
+    foreach name [dict keys $reference] {
+        if {![dict exists $params $name]} {
+            error "$name is in the committed set only"
+        }
+    }
+    set largest {0.0 {}}
+    dict for {name value} $params {
+        if {![dict exists $reference $name]} {
+            error "$name is not in the committed set"
+        }
+        set old [dict get $reference $name]
+        if {$old == 0} {
+            set change [expr {$value == 0 ? 0.0 : 1e99}]
+        } else {
+            set change [expr {abs($value - $old) / abs($old) * 100}]
+        }
+        if {[lindex $largest 1] eq "" || $change > [lindex $largest 0]} {
+            set largest [list $change $name]
+        }
+    }
+    return $largest
+}
+
 proc write_lines {path lines} {
     set handle [open $path w]
     puts $handle [join $lines "\n"]
@@ -388,7 +438,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
     if {[catch {
         # preamplifier and calibration injector
-        set log [simulate $folder preamp "laishape model: preamplifier and calibration injector" {} model_preamp.spice {}]
+        set log [simulate $folder preamp "laishape model: preamplifier and calibration injector" {shaper} model_preamp.spice {}]
         foreach name {preamp_base preamp_low preamp_high} {
             dict set params $name [figure $log $name]
         }
@@ -408,8 +458,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         foreach name {lg_base lg_low lg_high hg_base hg_low hg_high} {
             dict set params $name [figure $log $name]
         }
-        set vplus_base [figure $log vplus_base]
-        set vref_level [figure $log vref_level]
         for {set code 0} {$code < 16} {incr code} {
             set rows [read_columns [file join $folder shaper_$code.txt] 7]
             set shaper_rows {}
@@ -423,18 +471,18 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             dict set coded shaper_gain_$code [dict get $fit gain]
             dict set coded shaper_w0_$code [dict get $fit w0]
             dict set coded shaper_q_$code [dict get $fit q]
+            # above 10 MHz the op-amp's own roll-off at ff_hot no longer looks like two real poles
             if {$code == 8} {
-                set fit [fit_gain $gain_rows 20e6]
+                set fit [fit_gain $gain_rows 10e6]
                 foreach name {dc zero pole pole2} {
                     dict set params gain_$name [dict get $fit $name]
                 }
             }
         }
 
-        # baseline holder, its dc loop closed through the gain from vplus to hg at code 8
-        set loop_gain [expr {(1 + [dict get $coded shaper_gain_8]) * [dict get $params gain_dc]}]
-        set levels [format ".param vplus_base=%.6g vref_level=%.6g loop_gain=%.4g" $vplus_base $vref_level $loop_gain]
-        set log [simulate $folder blh "laishape model: baseline holder" {} model_blh.spice [list $levels]]
+        # baseline holder in its loop through the shaper and the gain stage
+        set level [format ".param preamp_base=%.6g" [dict get $params preamp_base]]
+        set log [simulate $folder blh "laishape model: baseline holder" {shaper gain} model_blh.spice [list $level]]
         set fit [fit_blh [read_columns [file join $folder blh.txt] 5] 10e3]
         dict set params blh_rate [dict get $fit rate]
         dict set params blh_fall_limit [figure $log blh_fall_limit]
@@ -458,6 +506,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set params_path [file join $folder model.params]
     write_lines $params_path [concat $header [param_lines [dict merge $params $coded]]]
 
+    # against the committed set that the logic bench runs on
+    set committed_path [file join $root tests cases model_$env(SIGNOFF_CORNER).params]
+    set compared [expr {![catch {params_change [read_params $params_path] [read_params $committed_path]} change]}]
+
     # the model's own calibration and its pulses
     set wave_path [file join $folder model_wave.txt]
     if {[catch {exec vvp -n $model +params=$params_path +wave=$wave_path +charge=30 +large=300 2>@1} output]} {
@@ -476,9 +528,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set lg_recovery [recovery_pct $times [dict get $wave lg] $large_at]
     } message]} {
         fail "model run: $message"
-    }
-    if {$model_fault != 0} {
-        fail "the model's calibration ended in cal_fault at code [expr {int($model_code)}]"
     }
     set model_code [expr {int($model_code)}]
 
@@ -499,6 +548,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set model_hg_mv [expr {[dict get $model_hg peak] * 1e3}]
     set model_lg_mv [expr {[dict get $model_lg peak] * 1e3}]
     puts "code = $model_code"
+    puts "cal_fault = [expr {int($model_fault)}]"
     puts [format "cal_done_us = %.4f" [figure $output cal_done_us]]
     puts [format "inject_cap_ff = %.2f" [expr {$inject_cap * 1e15}]]
     puts [format "inject_source_cap_ff = %.2f" [expr {$inject_source_cap * 1e15}]]
@@ -512,5 +562,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts [format "hg_peak_error_pct = %.3f" [error_pct $model_hg_mv $transistor_hg]]
     puts [format "lg_peak_error_pct = %.3f" [error_pct $model_lg_mv $transistor_lg]]
     puts [format "lg_recovery_pct = %.4f" $lg_recovery]
+    if {$compared} {
+        puts [format "params_change_pct = %.4g" [lindex $change 0]]
+        puts "largest parameter change against the committed set in [lindex $change 1]"
+    } else {
+        puts "no params_change_pct, because the parameters were not compared with [file tail $committed_path]: $change"
+    }
     puts "model figures are from the model run, transistor figures from the front end with the extracted preamplifier"
 }

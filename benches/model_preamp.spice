@@ -1,4 +1,4 @@
-* preamplifier at each code, loaded by the shaper's input resistor, then the calibration injector into it
+* preamplifier at each code, loaded by the shaper at the same code, then the calibration injector into it
 vsupplya supplya 0 {vdd}
 rbonda supplya vdda 0.5
 vsupplyd supplyd 0 {vdd}
@@ -30,18 +30,13 @@ vbitb3 bitb3 0 0
 xpreamp in inj pre pre bit0 bit1 bit2 bit3 bitb0 bitb1 bitb2 bitb3 vbn vbnc vbp vbpc vin_ref vdda 0 preamp
 cwpre pre 0 40f
 
-* shaper input resistor into its virtual ground, held at vref
-xra1 pre ra1 0 sky130_fd_pr__res_high_po W=1 L=10.28
-xra2 ra1 ra2 0 sky130_fd_pr__res_high_po W=1 L=10.28
-xra3 ra2 ra3 0 sky130_fd_pr__res_high_po W=1 L=10.28
-xra4 ra3 ra4 0 sky130_fd_pr__res_high_po W=1 L=10.28
-xra5 ra4 ra5 0 sky130_fd_pr__res_high_po W=1 L=10.28
-xra6 ra5 ra6 0 sky130_fd_pr__res_high_po W=1 L=10.28
-xra7 ra6 ra7 0 sky130_fd_pr__res_high_po W=1 L=10.28
-xra8 ra7 virtual 0 sky130_fd_pr__res_high_po W=1 L=10.28
-evirtual held 0 vref 0 1
-rvirtual held virtual 100
-cvirtual virtual 0 1u
+* shaper as the load, its non-inverting input trimmed below so that lg sits at vref
+vplus plus 0 0.8
+xrplus plus vplus 0 sky130_fd_pr__res_high_po W=1 L=11.3
+cwplus vplus 0 20f
+xshaper pre vplus lg lg vref bit0 bit1 bit2 bit3 bitb0 bitb1 bitb2 bitb3 vbn vbp vdda 0 shaper
+clg lg 0 1p
+cwlg lg 0 40f
 
 * calibration injector, enabled for two clock cycles through its drivers, its current read by an ammeter
 vcalen cal_en_d 0 pwl(0 0 20n 0 20.1n {vdd} 30n {vdd} 30.1n 0)
@@ -53,9 +48,14 @@ xcalinj cal_en cal_enb calout vbp vbpc vdda 0 calinj
 vcalmeter calout in 0
 
 .control
-save supplya pre in vinject#branch vcalmeter#branch
+save supplya pre in plus vref lg vinject#branch vcalmeter#branch
 set wr_singlescale
 op
+repeat 4
+  let plus_next = v(plus) + (v(vref) - v(lg)) / 2.125
+  alter vplus dc = plus_next
+  op
+end
 let preamp_base = v(pre)
 let input_level = v(in)
 echo "preamp_base = $&preamp_base"

@@ -41,12 +41,8 @@ set wr_singlescale
 op
 let lg_base = v(lg)
 let hg_base = v(hg)
-let vplus_base = v(vplus)
-let vref_level = v(vref)
 echo "lg_base = $&lg_base"
 echo "hg_base = $&hg_base"
-echo "vplus_base = $&vplus_base"
-echo "vref_level = $&vref_level"
 
 * low-gain and high-gain outputs at each code, for 1 V at the shaper input
 let supply = v(supplya)

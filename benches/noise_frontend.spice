@@ -29,7 +29,6 @@ noise v(hg) vinject dec 20 1k 1g 100000
 setplot noise2
 let noise_uv = onoise_total * 1e6
 echo "noise_uv = $&noise_uv"
-* one electron is 1.602e-4 fC
-let enc_e = onoise_total / ($gain_mv_fc * 1e-3 * 1.602177e-4)
+.include enc.control
 echo "enc_e = $&enc_e"
 .endc

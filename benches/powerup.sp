@@ -15,6 +15,7 @@ laishape power-up: supply ramp from 0 V with the logic in reset, then calibratio
 vsupplya supplya 0 pwl(0 0 1u {vdd})
 vsupplyd supplyd 0 pwl(0 0 1u {vdd})
 vsupplyr supplyr 0 pwl(0 0 1u {vdd})
+vground ground 0 0
 iref supplya iref pwl(0 0 1u 10u)
 .include fixture.spice
 
@@ -37,8 +38,10 @@ save v(supplya) v(hg) v(xchannel.xfrontend.vref) v(rst_n) v(cal_done) v(cal_faul
 tran 100n $&tstop 0 100n uic
 
 * settling against vref before the first release
-let outside = abs(v(hg) - v(xchannel.xfrontend.vref)) gt 15e-3
-let settle_ms = vecmax(time * outside * (time lt trelease)) * 1e3
+let settle_signal = v(hg)
+let settle_reference = v(xchannel.xfrontend.vref)
+let settle_until = trelease
+.include settle.control
 echo "settle_ms = $&settle_ms"
 
 * calibration after power-up

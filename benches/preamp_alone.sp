@@ -1,5 +1,8 @@
-laishape preamplifier alone: tian probe between its output and feedback network, shaper input resistor as load
+laishape preamplifier alone: tian probe between its output and feedback network, shaper at code 6 as load
 .include ../circuits/bias.spice
+.include ../circuits/opamp.spice
+.include ../circuits/capdac.spice
+.include ../circuits/shaper.spice
 
 vsupplya supplya 0 {vdd}
 rbonda supplya vdda 0.5
@@ -11,6 +14,7 @@ xbias iref vbn vbnc vbp vbpc vref vthstep vdda 0 bias
 * detector, 5 pF with 1 nA of leakage into the input
 cdetector in vin_ref 5p
 ileak vin_ref in 1n
+cwin in 0 150f
 
 * injection idle
 vinject injects 0 0
@@ -20,23 +24,25 @@ rinject injects inj 50
 xpreamp in inj loop_x loop_y 0 vdda vdda 0 vdda 0 0 vdda vbn vbnc vbp vbpc vin_ref vdda 0 preamp
 vloop loop_y loop_x dc 0 ac 1
 iloop 0 loop_x dc 0 ac 0
+cwpre loop_x 0 40f
 
-* shaper input resistor into its virtual ground, held at vref
-xra1 loop_x ra1 0 sky130_fd_pr__res_high_po W=1 L=10.28
-xra2 ra1 ra2 0 sky130_fd_pr__res_high_po W=1 L=10.28
-xra3 ra2 ra3 0 sky130_fd_pr__res_high_po W=1 L=10.28
-xra4 ra3 ra4 0 sky130_fd_pr__res_high_po W=1 L=10.28
-xra5 ra4 ra5 0 sky130_fd_pr__res_high_po W=1 L=10.28
-xra6 ra5 ra6 0 sky130_fd_pr__res_high_po W=1 L=10.28
-xra7 ra6 ra7 0 sky130_fd_pr__res_high_po W=1 L=10.28
-xra8 ra7 virtual 0 sky130_fd_pr__res_high_po W=1 L=10.28
-evirtual held 0 vref 0 1
-rvirtual held virtual 100
-cvirtual virtual 0 1u
+* shaper at code 6 as the load
+* vplus comes from a bench source, set below to (vref + 1.25 pre) / 2.25, the level that puts lg on vref
+vplus plus 0 0.8
+xrplus plus vplus 0 sky130_fd_pr__res_high_po W=1 L=11.3
+cwplus vplus 0 20f
+xshaper loop_x vplus lg lg vref 0 vdda vdda 0 vdda 0 0 vdda vbn vbp vdda 0 shaper
+clg lg 0 1p
+cwlg lg 0 40f
 
 .control
-save loop_x vref vloop#branch
+save loop_x vref lg vloop#branch
 op
+repeat 3
+  let plus_next = (v(vref) + 1.25 * v(loop_x)) / 2.25
+  alter vplus dc = plus_next
+  op
+end
 let pre_v = v(loop_x)
 echo "pre_v = $&pre_v"
 

@@ -44,4 +44,11 @@ XN1 b1 codeb1 rest vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as
 XN2 b2 codeb2 rest vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XN3 b3 codeb3 rest vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* estimated wiring, from the drawn preamplifier's extraction: 5 fF and 0.35 fF per um of device width on a net
+* with transistors, 1 fF more for each resistor or capacitor end on it, and 1.2 fF for a joint between resistors
+CWB3 b3 vss 13f
+CWB2 b2 vss 9f
+CWB1 b1 vss 7f
+CWB0 b0 vss 6f
+
 .ends capdac

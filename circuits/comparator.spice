@@ -11,7 +11,8 @@ XS3 bot sampleb vstep vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as
 XCS ref bot sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
 * local 3 pF on vstep
 * without it the tail swing reaches ref through the bottom plate and lifts the rising threshold
-XCD vss vstep vss vss sky130_fd_pr__nfet_01v8_lvt W=24 L=15 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* MIM, because vstep sits below any MOS threshold, where a gate gives a third of its oxide capacitance
+XCD vstep vss sky130_fd_pr__cap_mim_m3_1 W=38.6 L=38.6
 
 * input pair, four units
 XM5 tail vbp vdda vdda sky130_fd_pr__pfet_01v8 W=64 L=1 nf=4 ad=9.28 as=9.28 pd=65.16 ps=65.16
@@ -35,5 +36,16 @@ XM10 o3 o2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 XM11 o3 o2 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM12 out o3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM13 out o3 vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wiring, from the drawn preamplifier's extraction: 5 fF and 0.35 fF per um of device width on a net
+* with transistors, 1 fF more for each resistor or capacitor end on it, and 1.2 fF for a joint between resistors
+CWTAIL tail vss 39f
+CWP1 p1 vss 25f
+CWN1 n1 vss 19f
+CWN2 n2 vss 19f
+CWO2 o2 vss 15f
+CWREF ref vss 12f
+CWBOT bot vss 7f
+CWO3 o3 vss 7f
 
 .ends comparator

@@ -97,8 +97,7 @@ XR2_10 r2_9 r2_10 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
 XR2_11 r2_10 r2_11 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
 XR2_12 r2_11 t8 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
 * R2, binary segments toward the output, each shorted while its code bit is low
-* the switches sit where the output absorbs most of their channel charge, and R1 in parallel scales their
-* on-resistance down by about six, because at ss and 1.6 V they see only 0.95 V of gate drive
+* the switches sit where the output absorbs most of their channel charge
 XRS3_1 t8 s3_1 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
 XRS3_2 s3_1 s3_2 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
 XRS3_3 s3_2 s3_3 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
@@ -114,15 +113,31 @@ XRS2_4 s2_3 t2 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
 XRS1_1 t2 s1_1 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
 XRS1_2 s1_1 t1 vss sky130_fd_pr__res_high_po W=0.69 L=59.9
 XRS0_1 t1 fb vss sky130_fd_pr__res_high_po W=0.69 L=59.9
-* wells on fb, the switches' own level, and half-size dummies from codeb take back the channel charge
-XSW3 t8 code3 t4 fb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDM3 t8 codeb3 t8 fb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSW2 t4 code2 t2 fb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDM2 t4 codeb2 t4 fb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSW1 t2 code1 t1 fb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDM1 t2 codeb1 t2 fb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSW0 t1 code0 fb fb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDM0 t1 codeb0 t1 fb sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* trim switches
+* transmission gates, so that a segment stays shorted wherever a large charge takes the preamplifier output
+* wells on vdda and bodies on vss, which keep every junction reverse-biased over the whole output swing
+* widths halve from bit 0 to bit 3, so that each on-resistance scales with its segment and the code steps
+* stay binary, about 6% short of a unit at ss and 1.6 V, where the body effect is largest
+XSW3 t8 code3 t4 vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN3 t8 codeb3 t4 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSW2 t4 code2 t2 vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN2 t4 codeb2 t2 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSW1 t2 code1 t1 vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN1 t2 codeb1 t1 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSW0 t1 code0 fb vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XSN0 t1 codeb0 fb vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=8 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* dummies on the far side from the output, driven in antiphase, take back the channel charge
+* they are as wide as their switches, because the far side takes most of the charge
+* half-size ones left up to 6 mV on hg at ff_hot when the comparator sampled its baseline after a code step
+XDM3 t8 codeb3 t8 vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDN3 t8 code3 t8 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDM2 t4 codeb2 t4 vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN2 t4 code2 t4 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDM1 t2 codeb1 t2 vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN1 t2 code1 t2 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDM0 t1 codeb0 t1 vdda sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XDN0 t1 code0 t1 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=8 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * feedback capacitor, five 49 fF units, and the injection capacitor, four of the same unit
 * the drawn units and their wiring add about 3 fF each, which brings Cf to 265 fF

@@ -23,13 +23,13 @@ while the real-number model, its logic bench and the flow of cal_ctrl were built
      - blocker
      - Fixed part of 0.62 C and units of 0.066 C, covering 0.62 to 1.61. Codes 0 and 15 are no fault by
        themselves; the check trial catches a code out of range.
-     - channel bench, ``peaking_ns`` and the final code at every corner. The crossings run is open.
+     - channel bench, ``peaking_ns`` and the final code at every corner, and ``make crossings``.
    * - DR2
      - At a fixed peaking time the gain varies as Rf^a Cf^(a-1), with a = 1.0 at RfCf = 35 ns, so HG followed
        Rf down to 8.6 mV/fC at ff_hot.
      - blocker
      - RfCf near 55 ns (Rf about 220 kOhm, Cf 250 fF), shaper constant near 28 ns and K = 1.25, so a = 0.76.
-     - channel bench, ``hg_gain_mv_fc`` and ``lg_gain_mv_fc`` at every corner. The crossings run is open.
+     - channel bench, ``hg_gain_mv_fc`` and ``lg_gain_mv_fc`` at every corner, and ``make crossings``.
    * - DR3
      - With the pseudo-resistor's gate at a fixed bias, the 500 mV calibration pulse raised its Vsg by 500 mV,
        the integrator stepped by hundreds of mV after the first trial and calibration ended in a fault.
@@ -52,7 +52,7 @@ while the real-number model, its logic bench and the flow of cal_ctrl were built
      - The comparator samples the settled HG baseline in every trial and adds vthstep. The step was built as 0.1 V,
        20% of the calibration pulse, rather than 40%, because at 40% the count hardly followed the code (see the
        design notes).
-     - channel bench at every corner. The 30-seed peaking-time spread of the channel bench is open.
+     - channel bench at every corner, and the 30-seed peaking-time spread of ``make peaking-mismatch``.
    * - DR6
      - The 4:1 gain divider returned its signal current into the vref tap, whose 36 to 50 kOhm source impedance
        cut the HG gain by about 20% and carried the signal to the comparator and the baseline holder.
@@ -63,13 +63,13 @@ while the real-number model, its logic bench and the flow of cal_ctrl were built
      - A 5 ms power-up transient with the 200 MHz clock running needs over 4x10^6 time steps.
      - blocker
      - The powerup and baseline benches keep the clock static with reset held, and bound the time step.
-     - CPU time of every bench at tt and of the whole CI run in the design notes.
+     - the CPU time of the whole CI run, measured on a clean clone and recorded in the design notes.
    * - DR8
      - One repeat per trial allowed eight trials (4 us), and a 5 fC hit 150 ns after the injection could clear the
        MSB wrongly with no repeat.
      - minor
      - 80-cycle trials, four search trials and one check trial that must count within 2 of the target, one repeat
-       per calibration. The worst case is 2.42 us.
+       per calibration. The worst case was 2.42 us, and is 2.65 us since the wait of DR19.
      - ``make test-logic``: a hit during the search ends in cal_fault after one repeat, a hit during the check
        trial is repeated and passes, both within 3 us; channel bench ``cal_done_us`` at every corner.
    * - DR9

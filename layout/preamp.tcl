@@ -94,9 +94,10 @@ proc drop {name net x y} {
 # transistors from the kit generator: stripes and gates name a net each;
 # a stripe or gate on the body net is tied to the guard ring
 array set device {}
+array set bar_order {}
 
 proc mos {name model w l nf x y flip body stripes gates} {
-    global device
+    global device bar_order
     box values [grid $x] [grid $y] [grid $x] [grid $y]
     magic::gencell sky130::$model $name w $w l $l nf $nf topc 1 botc 0 viagb 100 viagt 100
     place $name $x $y $flip
@@ -143,22 +144,25 @@ proc mos {name model w l nf x y flip body stripes gates} {
         }
     }
 
-    # drain and source bars in metal2, one level per net
+    # drain and source bars in metal2, one level per net; where bar_order names the nets, each
+    # takes its own level in that order, so that a riser from a lower bar passes the bars above
+    set order {}
+    foreach net $stripes {
+        if {$net ne $body && [lsearch $order $net] < 0} { lappend order $net }
+    }
+    set ordered [info exists bar_order($name)]
+    if {$ordered} { set order $bar_order($name) }
     set level 0
-    set seen {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        set net [lindex $stripes $k]
-        if {$net eq $body || [lsearch $seen $net] >= 0} continue
-        lappend seen $net
+    foreach net $order {
         set count [llength [lsearch -all -exact $stripes $net]]
         if {$w < 1.2} {
             set ly [expr {($stripe_low + $stripe_high) / 2.0}]
         } else {
             set ly [expr {$stripe_low + 0.35 + 0.7 * $level}]
-            if {$count > 1} { incr level }
+            if {$count > 1 || $ordered} { incr level }
         }
         set xs {}
-        for {set j $k} {$j <= $nf} {incr j} {
+        for {set j 0} {$j <= $nf} {incr j} {
             if {[lindex $stripes $j] ne $net} continue
             set sx [expr {$x + ($j - $nf / 2.0) * $pitch}]
             via1 $sx [expr {$y + $sign * $ly}]
@@ -229,9 +233,16 @@ set pmos_lvt sky130_fd_pr__pfet_01v8_lvt
 
 channel one 4.49 {sink sink_quiet fold gain_sink pcascode_gate}
 channel two 21.67 {vss sink_quiet cascode_gate fold mirror gain_sink gain out in pcascode_gate load_source filter sink cascode_raw}
-channel three 58.65 {vss cascode_raw sink pdiode pcascode_gate gain mirror load_source vbp out}
+# the input device's well is on vin_ref, so the rows around it stand off by n-well spacing;
+# everything from the mirror row up is lifted for it
+set lift 0.8
+proc up {y} { global lift; expr {$y + $lift} }
+
+channel three [up 58.65] {vss cascode_raw sink pdiode pcascode_gate gain mirror load_source vbp out}
 # in and fb kept two tracks apart under the array
 channel right 0.0 {in spare t8 t4 t2 t1 spare fb}
+# code lines below the trim switches, and vdda from the supply bar for their well
+channel codes -12.8 {vdda code0 codeb0 code1 codeb1 code2 codeb2 code3 codeb3}
 
 # folding sinks, two rows facing channel one
 lassign [dummied vss fold 10 sink_quiet] sink_stripes sink_gates
@@ -282,30 +293,30 @@ via1 30.0 21.555
 drop two vss 30.0 21.555
 
 # input device, pmos cascode and gate filters, facing channel two
-lassign [dummied vdda fold 40 in] input_stripes input_gates
-transistor XM1 $pmos_lvt 12.5 0.7 42 27.005 41.09 1 vdda $input_stripes $input_gates
+lassign [dummied vin_ref fold 40 in] input_stripes input_gates
+transistor XM1 $pmos_lvt 12.5 0.7 42 27.805 41.09 1 vin_ref $input_stripes $input_gates
 stripe_out XM1 20 two
 gate_out XM1 in 4.455 two
 transistor XM6 $pmos_lvt 8 0.5 4 2.265 43.34 1 vdda {load_source gain load_source gain load_source} [repeat 4 pcascode_gate]
 stripe_out XM6 0 two
 stripe_out XM6 3 two
 gate_out XM6 pcascode_gate -0.395 two
-foreach {name x source drain} {XM13 60.31 sink filter XM14 82.97 filter sink_quiet XM16 105.63 cascode_raw cascode_gate} {
+foreach {name x source drain} {XM13 61.91 sink filter XM14 84.57 filter sink_quiet XM16 107.23 cascode_raw cascode_gate} {
     transistor $name $pmos_lvt 0.42 20 1 $x 47.13 1 vdda [list $source $drain] {vss}
     stripe_out $name 0 two
     stripe_out $name 1 two
     gate_out $name vss 0 two
 }
-bridge 4.53 5.53 38.57 48.11
-bridge 48.48 49.48 46.15 48.11
-bridge 71.14 72.14 46.15 48.11
-bridge 93.8 94.8 46.15 48.11
-paint_box metal1 0 48.11 116.46 49.11
+bridge 72.74 73.74 46.15 48.11
+bridge 95.4 96.4 46.15 48.11
+# the filters' rings reach vdda over the input device's ring, clear of it
+paint_box metal1 51.08 48.11 118.06 [up 49.11]
+paint_box metal1 30.0 48.6 51.5 [up 49.11]
 
 # pmos mirror with its diode, output source and cascode reference source
 set mirror_stripes {vdda vdda mirror vdda mirror vdda load_source vdda load_source vdda pdiode vdda vdda}
 set mirror_gates [concat vdda [repeat 8 mirror] {pdiode pdiode vdda}]
-transistor MIR $pmos_lvt 8 1 12 8.425 53.88 0 vdda $mirror_stripes $mirror_gates
+transistor MIR $pmos_lvt 8 1 12 8.425 [up 53.88] 0 vdda $mirror_stripes $mirror_gates
 stripe_out MIR 2 three
 stripe_out MIR 6 three
 stripe_out MIR 10 three
@@ -314,17 +325,20 @@ gate_out MIR pdiode 5.805 three
 set source_stripes {vdda vdda}
 for {set k 2} {$k <= 12} {incr k} { lappend source_stripes [expr {$k % 2 ? "vdda" : "out"}] }
 lappend source_stripes vdda cascode_raw vdda vdda
-transistor XM10 $pmos 8 1 16 28.855 53.88 0 vdda $source_stripes [concat vdda [repeat 14 vbp] vdda]
+transistor XM10 $pmos 8 1 16 28.855 [up 53.88] 0 vdda $source_stripes [concat vdda [repeat 14 vbp] vdda]
 stripe_out XM10 8 three
 stripe_out XM10 14 three
 gate_out XM10 vbp -5.805 three
 touch three vbp 25.0
-bridge 16.85 17.85 49.11 58.65
+bridge 16.85 17.85 [up 49.11] [up 58.65]
 
 # supply bars and wells
 paint_box metal1 -1.5 0 0.23 21.67
-paint_box metal1 -1.5 34.07 0.23 58.65
-paint_box nwell -0.15 33.92 116.61 58.8
+paint_box metal1 -1.5 34.07 0.23 [up 58.65]
+paint_box nwell -0.15 [up 48.96] 118.21 [up 58.8]
+paint_box nwell -0.15 38.42 4.68 [up 48.96]
+paint_box nwell 50.93 46.0 118.21 [up 48.96]
+paint_box nwell 6.18 33.92 49.43 48.26
 
 # reference resistors and the miller network above channel three
 # the wider units come from the 0.69 um generator with its width limit lifted; metal goes on two
@@ -337,37 +351,37 @@ proc resistor {name w l count x y sides} {
     place $name $x $y 0
 }
 
-resistor RN 1 30 2 16.0 85.61 ends
-resistor RP 1 38 2 20.84 89.61 ends
-resistor RZ 0.69 30 1 12.0 85.61 ends
-foreach {x y top bottom_left bottom_right} {
-    16.0 85.61 14.945 cascode_raw sink
-    20.84 89.61 18.945 pdiode pcascode_gate
-} {
+resistor RN 1 30 2 16.0 [up 85.61] ends
+resistor RP 1 38 2 20.84 [up 89.61] ends
+resistor RZ 0.69 30 1 12.0 [up 85.61] ends
+foreach {x y top bottom_left bottom_right} [list \
+    16.0 [up 85.61] 14.945 cascode_raw sink \
+    20.84 [up 89.61] 18.945 pdiode pcascode_gate \
+] {
     paint_box metal1 [expr {$x - 1.19}] [expr {$y + $top}] [expr {$x + 1.19}] [expr {$y + $top + 2.105}]
     via1 [expr {$x - 0.74}] [expr {$y - $top - 1.0}]
     drop three $bottom_left [expr {$x - 0.74}] [expr {$y - $top - 1.0}]
     via1 [expr {$x + 0.74}] [expr {$y - $top - 1.0}]
     drop three $bottom_right [expr {$x + 0.74}] [expr {$y - $top - 1.0}]
 }
-via1 12.0 69.665
-drop three gain 12.0 69.665
-foreach {x bottom} {11.175 67.96 17.6 67.96 19.22 67.96} {
+via1 12.0 [up 69.665]
+drop three gain 12.0 [up 69.665]
+foreach {x bottom} [list 11.175 [up 67.96] 17.6 [up 67.96] 19.22 [up 67.96]] {
     via1 $x $bottom
     drop three vss $x $bottom
 }
 
 # miller capacitor, its zero resistor on the top plate
-box values [grid 35.0] [grid 97.0] [grid 35.0] [grid 97.0]
+box values [grid 35.0] [grid [up 97.0]] [grid 35.0] [grid [up 97.0]]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XCC w 11.3 l 11.3
-place XCC 35.0 97.0 0 6.58
-via1 12.0 101.0
-paint_box metal2 11.85 101.0 12.15 102.0
-via2 12.0 102.0
-paint_box metal3 12.0 101.8 12.9 102.2
-via3 12.9 102.0
-paint_box metal4 12.9 101.8 31.0 102.2
-paint_box metal4 41.12 91.3 41.52 $track(three,out)
+place XCC 35.0 [up 97.0] 0 6.58
+via1 12.0 [up 101.0]
+paint_box metal2 11.85 [up 101.0] 12.15 [up 102.0]
+via2 12.0 [up 102.0]
+paint_box metal3 12.0 [up 101.8] 12.9 [up 102.2]
+via3 12.9 [up 102.0]
+paint_box metal4 12.9 [up 101.8] 31.0 [up 102.2]
+paint_box metal4 41.12 [up 91.3] 41.52 $track(three,out)
 via3 41.32 $track(three,out)
 touch three out 41.32
 
@@ -422,33 +436,67 @@ drop right fb $fb_x $fb_over
 paint_box metal1 149.94 1.5 160.23 2.5
 paint_box metal1 160.0 1.5 160.23 10.0
 
-# code switches and their half-size dummies in one well on fb, below the array's output end
-set switch_x 192.0
-transistor XSW $pmos_lvt 2 0.35 4 $switch_x -2.37 1 fb {t8 t4 t2 t1 fb} {code3 code2 code1 code0}
-foreach k {0 1 2 3} { stripe_out XSW $k right }
-set code_pins {}
-foreach k {0 1 2 3} net {code3 code2 code1 code0} {
-    lappend code_pins $net [expr {$switch_x + ($k - 1.5) * 0.64}] -3.51
+# trim switches below the array's output end, the pmos halves in one well on vdda and the nmos
+# halves beside it; a bit's switch fingers and its dummy fingers share one device
+# bit, finger width, stripes, fingers that switch (the rest are the dummy), bar order
+set switch_devices {
+    3 1 {t4 t8 t8} 1 {}
+    2 2 {t2 t4 t4} 1 {t2 t4}
+    1 2 {t2 t1 t2 t2 t2} 2 {t1 t2}
+    0 2 {t1 fb t1 fb t1 t1 t1 t1 t1} 4 {fb t1}
 }
-set dummy_x [expr {$switch_x + 3.97}]
-foreach {name net} {XDM3 t8 XDM2 t4 XDM1 t2 XDM0 t1} {
-    transistor $name $pmos_lvt 1 0.35 1 $dummy_x -1.87 1 fb [list $net $net] [list codeb[string index $name end]]
-    stripe_out $name 0 right
-    lappend code_pins codeb[string index $name end] $dummy_x -2.51
-    bridge [expr {$dummy_x - 2.005}] [expr {$dummy_x - 1.005}] -3.14 -0.6
-    set dummy_x [expr {$dummy_x + 3.01}]
+set switch_gap 1.0
+set switch_top -0.6
+set left 171.8
+foreach half {p n} {
+    if {$half eq "p"} {
+        set model $pmos_lvt; set body vdda; set on code; set off codeb; set ring 0.77
+    } else {
+        set model $nmos_lvt; set body vss; set on codeb; set off code; set ring 0.745
+    }
+    set row_left($half) $left
+    set previous ""
+    foreach {bit w stripes switched order} $switch_devices {
+        set nf [expr {[llength $stripes] - 1}]
+        set name [string toupper $half]S$bit
+        set gates [concat [lrepeat $switched $on$bit] [lrepeat [expr {$nf - $switched}] $off$bit]]
+        set half_width [expr {$nf * 0.64 / 2.0 + 0.685}]
+        set half_height [expr {$w / 2.0 + $ring}]
+        if {$order ne ""} { set bar_order($name) $order }
+        transistor $name $model $w 0.35 $nf [expr {$left + $half_width}] [expr {$switch_top - $half_height}] 1 \
+            $body $stripes $gates
+        stripe_out $name 0 right
+        if {[lindex $stripes 1] ne [lindex $stripes 0]} { stripe_out $name 1 right }
+        gate_out $name $on$bit [expr {($switched / 2 - ($nf - 1) / 2.0) * 0.64}] codes
+        gate_out $name $off$bit [expr {($nf - 1) / 2.0 * 0.64}] codes
+        set bottom [expr {$switch_top - 2 * $half_height}]
+        if {$previous ne ""} {
+            lassign $previous previous_right previous_bottom
+            bridge $previous_right $left [expr {max($previous_bottom, $bottom)}] $switch_top
+            set gap($half,$bit) [expr {$left - $switch_gap / 2.0}]
+        }
+        set previous [list [expr {$left + 2 * $half_width}] $bottom]
+        set left [expr {$left + 2 * $half_width + $switch_gap}]
+    }
+    set row_right($half) [expr {$left - $switch_gap}]
+    # the nmos rings keep well clear of the pmos well
+    set left [expr {$row_right($half) + 2.5}]
 }
-set well_right [expr {$dummy_x - 3.01 + 1.155}]
-paint_box nwell [expr {$switch_x - 2.115}] -4.29 $well_right -0.45
-set well_tap [expr {$switch_x + 4.6}]
-via1 $well_tap -0.715
-drop right fb $well_tap -0.715
+paint_box nwell [expr {$row_left(p) - 0.15}] -4.29 [expr {$row_right(p) + 0.15}] -0.45
 
-# code pins below the switches
-foreach {net x y} $code_pins {
-    via1 $x $y
-    riser $net $x $y -7.0
-}
+# well tap into vdda through the bridge ahead of bit 0, and the nmos rings up to the array's substrate ring
+set well_tap $gap(p,0)
+via1 $well_tap -3.9
+drop codes vdda $well_tap -3.9
+set ring_tie $gap(n,2)
+paint_box metal1 [expr {$ring_tie - 0.3}] $switch_top [expr {$ring_tie + 0.3}] 9.2
+
+# vdda down the left edge to the switches' well
+paint_box metal1 -3.2 44.8 -1.5 45.2
+via1 -3.0 45.0
+drop codes vdda -3.0 45.0
+set code_pin_x [expr {$row_left(p) - 2.0}]
+foreach net {code0 codeb0 code1 codeb1 code2 codeb2 code3 codeb3} { touch codes $net $code_pin_x }
 
 # cf (five units) and cinj (four) interleaved in one row, dummy units all around
 set cap_x0 218.0
@@ -568,18 +616,19 @@ foreach {net layer x y} [list \
     inj metal4 [expr {$cap_right + 1.7}] [expr {$row_active - 5.4}] \
     out metal3 40.0 $track(three,out) \
     fb metal3 170.0 $track(right,fb) \
-    code0 metal2 [lindex $code_pins 10] -6.9 \
-    code1 metal2 [lindex $code_pins 7] -6.9 \
-    code2 metal2 [lindex $code_pins 4] -6.9 \
-    code3 metal2 [lindex $code_pins 1] -6.9 \
-    codeb0 metal2 [lindex $code_pins 22] -6.9 \
-    codeb1 metal2 [lindex $code_pins 19] -6.9 \
-    codeb2 metal2 [lindex $code_pins 16] -6.9 \
-    codeb3 metal2 [lindex $code_pins 13] -6.9 \
+    code0 metal3 $code_pin_x $track(codes,code0) \
+    code1 metal3 $code_pin_x $track(codes,code1) \
+    code2 metal3 $code_pin_x $track(codes,code2) \
+    code3 metal3 $code_pin_x $track(codes,code3) \
+    codeb0 metal3 $code_pin_x $track(codes,codeb0) \
+    codeb1 metal3 $code_pin_x $track(codes,codeb1) \
+    codeb2 metal3 $code_pin_x $track(codes,codeb2) \
+    codeb3 metal3 $code_pin_x $track(codes,codeb3) \
     vbn metal3 -5.0 26.0 \
     vbnc metal3 -5.0 28.0 \
     vbp metal3 23.05 $track(three,vbp) \
     vbpc metal3 -5.0 30.0 \
+    vin_ref metal1 6.445 41.0 \
     vdda metal1 -0.7 45.0 \
     vss metal1 -0.7 10.0] {
     pin $net $layer $x $y [incr index]

@@ -96,5 +96,36 @@ foreach {name wanted} $table_cases {
         puts "pass [file rootname $name]"
     }
 }
+# injection capacitance and figures as the channel script reads them from known logs
+# the script runs in its own interpreter, because its helpers share names with the mismatch table's
+set channel [interp create]
+$channel eval [list source [file join $root benches channel.tcl]]
+set script_cases {
+    {inject_cap inject_cap_good.log} 1.9602e-13
+    {inject_cap inject_cap_nan.log} error
+    {inject_cap inject_cap_missing.log} error
+    {inject_cap inject_cap_range.log} error
+    {inject_cap inject_cap_garbled.log} error
+    {figures channel_good.log} {cal_done_us 2.2488 code 5 peaking_ns 68.378 hg_gain_mv_fc 10.2}
+    {figures channel_empty_figure.log} error
+    {figures channel_no_figures.log} error
+}
+foreach {call wanted} $script_cases {
+    lassign $call command name
+    set status [catch {$channel eval [list $command [$channel eval [list read_file [file join $cases $name]]]]} result]
+    if {!$status && [string is double -strict $result]} {
+        set result [format %.5g $result]
+    }
+    set got [expr {$status ? "error" : $result}]
+    incr count
+    if {$got ne $wanted} {
+        incr failures
+        puts "FAIL $command [file rootname $name]: got $got, wanted $wanted"
+    } else {
+        puts "pass $command [file rootname $name]"
+    }
+}
+interp delete $channel
+
 puts "failures = $failures"
 exit [expr {$failures > 0}]

@@ -208,6 +208,21 @@ check columns_absent {read_columns [case model_absent_ac.txt] 3} error
 check wave_backwards {read_wave [case model_wave_backwards.txt]} error
 check too_few_points {fit_preamp [read_columns [case model_preamp_ac.txt] 3] 1.5e5} error
 
+# the run's parameter set against the committed one, as the largest relative change in %
+proc change {name} {
+    return [params_change [read_params [case $name]] [read_params [case model_change_base.params]]]
+}
+check params_same {lindex [change model_change_base.params] 0} 0.0 1e-12
+check params_gain {lindex [change model_change_gain.params] 0} 2.0 1e-9
+check params_gain_name {expr {[lindex [change model_change_gain.params] 1] eq "gain_dc"}} 1
+check params_sign {lindex [change model_change_sign.params] 0} 200.0 1e-9
+check params_missing {change model_change_missing.params} error
+check params_extra {change model_change_extra.params} error
+check params_garbled {change model_params_garbled.params} error
+check params_twice {change model_params_twice.params} error
+check params_absent {change model_change_absent.params} error
+check params_committed_read {expr {[dict size [read_params [case model_tt.params]]] > 100}} 1
+
 # the model's parameter file: a committed set runs, and each faulty one stops the model with its reason
 set model [file join $root build model laishape_model.vvp]
 set scratch [file join $root build tests]

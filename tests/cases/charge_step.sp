@@ -1,0 +1,19 @@
+charge of a step on a known injection capacitor, 219 fF, with 11 fF of wiring that only the source charges
+* expect: pulse_charge_fc 30 0.01
+* expect: pulse_source_charge_fc 31.507 0.02
+vinject injects 0 pwl(0 0 1u 0 1.005u 0.136986 3u 0.136986)
+rinject injects inj 50
+cinj inj in 219f
+cwire inj 0 11f
+v_in in 0 pwl(0 0 3u 0)
+.control
+tran 0.2n 3u 0 0.2n
+let pulse_at = 1u
+let inject_cap = 219f
+let charge_settle = 1u
+let charge_window = 0.8u
+.include ../../benches/charge.control
+echo "pulse_charge_fc = $&pulse_charge_fc"
+echo "pulse_source_charge_fc = $&pulse_source_charge_fc"
+.endc
+.end

@@ -1,0 +1,17 @@
+power with a current forced into the analog supply, which then absorbs more than the others deliver
+* expect: error
+vsupplya supplya 0 1.8
+ra supplya 0 1k
+vsupplyd supplyd 0 1.8
+rd supplyd 0 18k
+vsupplyr supplyr 0 1.8
+rr supplyr 0 36k
+iforce 0 supplya 5m
+.control
+tran 10n 2u
+let power_from = 1u
+let power_to = 1.5u
+.include ../../benches/power.control
+echo "power_mw = $&power_mw"
+.endc
+.end

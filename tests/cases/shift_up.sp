@@ -1,0 +1,14 @@
+baseline shift of hg from 0.5 V to 0.5008 V
+* expect: shift_mv 0.8 0.005
+v_hg hg 0 pwl(0 0.5 2u 0.5 2.1u 0.5008 5u 0.5008)
+r_hg hg 0 1k
+.control
+tran 10n 5u
+let level_from = 1u
+let level_to = 1.5u
+let shift_from = 3u
+let shift_to = 3.5u
+.include ../../benches/baseline_shift.control
+echo "shift_mv = $&shift_mv"
+.endc
+.end
