@@ -66,19 +66,22 @@ peaking-mismatch: check-kit logic layout
 # each block's loop bench, the margin bench and the channel at the four crossings of transistors, supply and passives,
 # then the margin and loop benches at the two skewed corners; CI does not run it
 CROSSINGS := ss_cold_low ff_hot_1v6 ff_hot_high tt_hot_low
-CROSSING_BENCHES := preamp_loop shaper_loop gain_loop blh_loop buffer_loop follower_loop margin channel
+CROSSING_BENCHES := preamp_loop shaper_loop gain_loop blh_loop buffer_loop follower_loop margin supply channel
 SKEWED_CROSSINGS := sf_cold fs_cold
 SKEWED_BENCHES := margin preamp_loop shaper_loop gain_loop buffer_loop follower_loop
+# every crossing runs even where one misses a row, and the target fails at the end if any did
 crossings: check-kit logic layout
 	@mkdir -p build/crossings
-	@set -o pipefail; for corner in $(CROSSINGS); do \
+	@set -o pipefail; status=0; \
+	for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 3 --out build/crossings/$$corner \
-	    | tee build/crossings/$$corner.log || exit 1; \
-	done
-	@set -o pipefail; for corner in $(SKEWED_CROSSINGS); do \
+	    | tee build/crossings/$$corner.log || status=1; \
+	done; \
+	for corner in $(SKEWED_CROSSINGS); do \
 	  signoff sim benches/crossings.toml $(SKEWED_BENCHES) --corner $$corner -j 3 --out build/crossings/$$corner \
-	    | tee build/crossings/$$corner.log || exit 1; \
-	done
+	    | tee build/crossings/$$corner.log || status=1; \
+	done; \
+	exit $$status
 
 # the stand-in bench reaches both ends of the array; the logic bench around the model runs under signoff
 test-logic: build/logic/cal_ctrl_tb.vvp
