@@ -39,28 +39,26 @@ meas tran hg_rest avg v(hg) from=0.2u to=$&tcharge
 meas tran hg_top max v(hg) from=$&tcharge to=$&charge_end
 let gain_mv_fc = (hg_top - hg_rest) * 1e3 / 30
 echo "gain_mv_fc = $&gain_mv_fc"
-set gain = "$&gain_mv_fc"
 
 * each pin's largest excursion while it is stepped, against the level just before, in fC at the input per mV
+let supply_gain = gain_mv_fc
+let supply_step = step
+let supply_hold = thold
 let k = 0
 foreach pin vdda vddd vss vin_ref
-  let at = tfirst + k * tspacing
-  let from = at - 0.1e-6
-  let to = at + thold
-  meas tran level_before avg v(hg) from=$&from to=$&at
-  meas tran ground_before avg v(vss) from=$&from to=$&at
-  let moved = abs(v(hg) - v(vss) - level_before + ground_before) * (time ge at) * (time lt to)
-  let step_fc_mv = vecmax(moved) / step / gain_mv_fc
-  echo "supply_step_$pin = $&step_fc_mv"
+  let supply_at = tfirst + k * tspacing
+.include supply_step.control
+  echo "supply_step_$pin = $&supply_step_fc_mv"
   let k = k + 1
 end
 
 * each pin's largest transfer to hg, against the chip's ground under the output load, referred the same way
+set supply_ac_gain = "$&gain_mv_fc"
 foreach pin vdda vddd vss vin_ref
   alter vpin_$pin acmag = 1
   ac dec 20 10k 100meg
-  let ac_fc_mv = vecmax(mag(v(hg) - v(vss))) / $gain
-  echo "supply_ac_$pin = $&ac_fc_mv"
+.include supply_ac.control
+  echo "supply_ac_$pin = $&supply_ac_fc_mv"
   alter vpin_$pin acmag = 0
 end
 .endc

@@ -32,17 +32,18 @@ XCF2 vrefq vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 XCF3 vrefq vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 XCF4 vrefq vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 
-* divider, 4.3:1 from four segments 7.5% longer than the 5.3 kohm unit at the bottom
-* the dc gain of 5.3 gives a pulse gain of 5 after the 19 MHz roll-off below
-XR1 fb d1 vss sky130_fd_pr__res_high_po W=1 L=16.17
-XR2 d1 d2 vss sky130_fd_pr__res_high_po W=1 L=16.17
-XR3 d2 d3 vss sky130_fd_pr__res_high_po W=1 L=16.17
-XR4 d3 tap vss sky130_fd_pr__res_high_po W=1 L=16.17
+* divider, 4.5:1 from four segments 13% longer than the 5.3 kohm unit at the bottom
+* the dc gain of 5.52 gives a pulse gain of 5.2 after the 19 MHz roll-off below, so that hg is about five times lg
+* with the shaper's K = 0.89 setting lg
+XR1 fb d1 vss sky130_fd_pr__res_high_po W=1 L=17.06
+XR2 d1 d2 vss sky130_fd_pr__res_high_po W=1 L=17.06
+XR3 d2 d3 vss sky130_fd_pr__res_high_po W=1 L=17.06
+XR4 d3 tap vss sky130_fd_pr__res_high_po W=1 L=17.06
 XR5 tap vrefbuf vss sky130_fd_pr__res_high_po W=1 L=15
 
-* 0.4 pF across the 4R arm rolls the gain back to one above about 19 MHz
+* 0.38 pF across the 4R arm rolls the gain back to one above about 19 MHz, 5% less than 0.4 pF for the 5% longer arm
 * the shaped pulse lies below 5 MHz, and the shaper amplifier's wideband noise would otherwise reach hg five times over
-XCB fb tap sky130_fd_pr__cap_mim_m3_1 W=14.1 L=14.1
+XCB fb tap sky130_fd_pr__cap_mim_m3_1 W=13.75 L=13.75
 
 * estimated wiring
 CWTAP tap vss 10f
