@@ -63,10 +63,11 @@ peaking-mismatch: check-kit logic layout
 	signoff sim benches/mismatch.toml channel --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)
 	tclsh benches/mismatch.tcl $(MISMATCH_OUT)/spec/values.csv $(MISMATCH_SAMPLES) peaking_mismatch hg_gain_mismatch cal_code_mismatch cal_fault_mismatch
 
-# each block's loop bench, the margin bench and the channel at the four crossings of transistors, supply and passives,
-# then the margin and loop benches at the two skewed corners; CI does not run it
+# each block's loop bench, the margin bench, the noise bench (ENC and supply pins) and the channel at the four
+# crossings of transistors, supply and passives, then the margin and loop benches at the two skewed corners;
+# CI does not run it
 CROSSINGS := ss_cold_low ff_hot_1v6 ff_hot_high tt_hot_low
-CROSSING_BENCHES := preamp_loop shaper_loop gain_loop blh_loop buffer_loop follower_loop margin supply channel
+CROSSING_BENCHES := preamp_loop shaper_loop gain_loop blh_loop buffer_loop follower_loop margin noise channel
 SKEWED_CROSSINGS := sf_cold fs_cold
 SKEWED_BENCHES := margin preamp_loop shaper_loop gain_loop buffer_loop follower_loop
 # every crossing runs even where one misses a row, and the target fails at the end if any did

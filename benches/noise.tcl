@@ -2,6 +2,9 @@
 
 source [file join [file dirname [info script]] decks.tcl]
 
+# the channel calibrates itself once; the front end then runs at the code found, first for the ENC estimate and
+# then for the supply pins' steps and sweeps, so the two share the calibration run
+
 proc fail {message} {
     puts stderr "noise bench: $message"
     exit 1
@@ -30,4 +33,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         fail $message
     }
     puts "ENC is an estimate from .noise at the operating point; the clocked parts are idle in it"
+
+    # the supply pins' steps and sweeps at the same code, the logic idle as it is after calibration
+    set steps [file join $folder steps.sp]
+    set handle [open $steps w]
+    puts $handle [deck "laishape supply: front end at code $code" $root {shaper gain frontend} {fixture.spice supply_frontend.spice} [code_bits $code]]
+    close $handle
+    set names {supply_gain_mv_fc}
+    foreach pin {vdda vddd vss vin_ref} {
+        lappend names supply_step_$pin supply_ac_$pin
+    }
+    if {[catch {pass_figures [run_ngspice $steps] $names "the supply run"} message]} {
+        fail $message
+    }
 }

@@ -38,7 +38,7 @@ let charge_end = tcharge + 0.8e-6
 meas tran hg_rest avg v(hg) from=0.2u to=$&tcharge
 meas tran hg_top max v(hg) from=$&tcharge to=$&charge_end
 let gain_mv_fc = (hg_top - hg_rest) * 1e3 / 30
-echo "gain_mv_fc = $&gain_mv_fc"
+echo "supply_gain_mv_fc = $&gain_mv_fc"
 
 * each pin's largest excursion while it is stepped, against the level just before, in fC at the input per mV
 let supply_gain = gain_mv_fc
