@@ -20,7 +20,8 @@ Ports
      - detector node, preamplifier input
    * - inj
      - analog in
-     - top plate of the test injection capacitor, four 49 fF units (about 219 fF as drawn)
+     - top plate of the test injection capacitor, four 49 fF units (207 fF as drawn at tt, 179 to 238 fF over
+       the corners)
    * - hg, lg
      - analog out
      - high-gain and low-gain outputs, each loaded by 1 pF in the benches
@@ -36,6 +37,10 @@ Ports
    * - code0 to code3
      - digital out
      - calibrated capacitor code
+   * - vin_ref
+     - supply
+     - the input device's source and well, the pad that the detector returns to, 1.6 to 2.0 V with vdda; it
+       carries the input device's 180 uA and nothing else
    * - vdda, vddd, vss
      - supply
      - 1.6 to 2.0 V, one ground
@@ -44,9 +49,13 @@ Operating conditions
 --------------------
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, 0 C, resistors and capacitors high) and ff_hot (ff, 2.0 V,
-70 C, low). The bench detector is 5 pF with 1 nA of leakage, and test charge enters through the injection
-capacitor from a 50 Ohm source with 1 ns edges. The charge is measured in each run by integrating that source's
-current.
+70 C, low). The bench detector is 5 pF with 1 nA of leakage, returned to vin_ref's pad. Every supply pin, the
+ground pin included, reaches the bench through a 1 nH and 0.5 Ohm bond wire, with 2 Ohm across the inductance for
+its loss above 300 MHz. Test charge enters through the injection capacitor from a 50 Ohm source with 1 ns edges.
+Each bench that uses it first measures the capacitor at the corner, in a run of the front end of its own, sets
+each step to its charge over that value, and takes the charge as the capacitor times the step across it, so every
+gain is per charge at the input. The channel carries 84 pF of decoupling on vdda and 17 pF on vddd, thin-oxide
+gates of 12,000 um2 in all, and none on vin_ref.
 
 rst_n must be held low for at least 5 ms after the supply is valid, so that the HG baseline has settled within
 15 mV of vref before the calibration samples it. The powerup bench ramps the supply from 0 V in 1 us, holds rst_n
@@ -56,8 +65,12 @@ calibration run, resets the channel once more, and compares the two codes.
 Performance
 -----------
 
-Each figure is from ``signoff run signoff/laishape.toml`` in the ``.ci/run`` of commit 633a038 on a fresh clone,
-with the bench named in the first column, on the extracted preamplifier. That run ended SIGNOFF PASS.
+Each figure is from ``signoff sim signoff/laishape.toml BENCH --corner C`` on the tree of commit 19055f5, one bench
+and one corner in each run, with the bench named in the first column and the extracted preamplifier; the other
+blocks are schematics with estimated wiring. The ``.ci/run`` of the same commit on a fresh clone is listed under
+Open items. The supply figures came from that commit's supply bench, whose decks now run inside the noise bench
+after its ENC run, sharing its calibration. Rows marked (project) are the project's own; the vss and vin_ref supply
+rows are unmet and stand in signoff/pending after three attempts (design notes, Supply rejection).
 
 .. list-table::
    :header-rows: 1
@@ -69,34 +82,39 @@ with the bench named in the first column, on the extracted preamplifier. That ru
      - ff_hot
    * - Peaking time after calibration, ns (channel)
      - 64.4 to 75.6
-     - 68.4
-     - 70.0
-     - 68.0
+     - 70.9
+     - 72.1
+     - 72.1
    * - Calibrated code (channel)
      - 1 to 14 (project)
      - 5
      - 1
-     - 12
+     - 13
    * - cal_fault after the calibration (channel)
      - 0 (project)
      - 0
      - 0
      - 0
-   * - HG gain at 30 fC, mV/fC (channel)
+   * - HG gain at 30 fC at the input, mV/fC (channel)
      - 8.8 to 11.2
-     - 10.20
-     - 9.63
-     - 10.35
-   * - LG gain at 30 fC, mV/fC (channel)
+     - 10.63
+     - 10.01
+     - 10.49
+   * - LG gain at 30 fC at the input, mV/fC (channel)
      - 1.76 to 2.24
+     - 2.13
      - 2.07
-     - 2.01
-     - 2.06
-   * - Test charge measured, fC (channel)
-     - 
-     - 30.0
-     - 34.2
-     - 26.1
+     - 2.07
+   * - Injection capacitor as drawn, fF (channel, its own run)
+     -
+     - 207.4
+     - 238.4
+     - 179.2
+   * - Charge from the injection source for 30 fC at the input, fC (channel)
+     -
+     - 31.70
+     - 31.26
+     - 32.10
    * - Calibration time from reset release, us (channel)
      - at most 3
      - 2.249
@@ -104,108 +122,178 @@ with the bench named in the first column, on the extracted preamplifier. That ru
      - 2.249
    * - Supply power, mW (channel)
      - at most 6 at tt
-     - 2.85
-     - 
-     - 
+     - 2.87
+     - 2.53
+     - 3.21
    * - HG baseline shift over the calibration, mV (channel)
      - under 1 (design)
-     - 0.55
-     - 0.64
-     - 0.54
+     - 0.37
+     - 0.01
+     - 0.48
    * - HG baseline shift 1.4 us after a 300 fC overload, mV (channel)
      - under 1 (design)
-     - 0.57
-     - 0.47
-     - 0.89
+     - 0.20
+     - 0.12
+     - 0.39
+   * - HG baseline 2 us after the return edge of a 30 fC square pulse, mV (channel)
+     - at most 1 (project)
+     - 0.46
+     - 0.65
+     - 0.62
+   * - The same after a 300 fC square pulse, mV (channel)
+     - at most 1 (project)
+     - 0.36
+     - 0.20
+     - 0.49
+   * - Largest forward bias of a trim-switch junction over 300 fC and its return, V (channel)
+     - at most 0.3 (project)
+     - 0
+     - 0
+     - 0
    * - ENC at 5 pF, estimated from .noise, e- rms (noise)
      - at most 1200
-     - 1079
-     - 1087
-     - 1128
+     - 1057
+     - 1058
+     - 1096
    * - HG INL over 0 to 60 fC, % of full scale (linearity)
      - at most 1
-     - 0.18
-     - 0.03
-     - 0.12
+     - 0.04
+     - 0.14
+     - 0.05
    * - LG INL over 0 to 300 fC, % of full scale (linearity), stretch
      - at most 3
-     - 1.12
-     - 1.15
-     - 0.87
+     - 1.20
+     - 0.96
+     - 0.23
    * - HG baseline from vref, worst of 30 seeds, mV (baseline)
      - at most 15
-     - 4.70
-     - 
-     - 
+     - 3.13
+     -
+     -
    * - HG within 15 mV of vref after a supply ramp, ms (powerup)
      - at most 5
-     - 0.92
-     - 1.48
-     - 0.45
+     - 0.91
+     - 1.44
+     - 0.48
    * - Code after power-up against code after a second reset (powerup)
      - 0 (project)
      - 0
      - 0
      - 0
-   * - Preamplifier loop phase margin, deg (preamp_loop)
+   * - Preamplifier loop phase margin, worst of codes 1, 6 and 14, deg (preamp_loop)
      - at least 45
-     - 67.2
-     - 70.1
-     - 57.4
-   * - Shaper loop phase margin, deg (shaper_loop)
+     - 66.0
+     - 69.1
+     - 56.1
+   * - Shaper loop phase margin, worst of codes 1, 6 and 14, deg (shaper_loop)
      - at least 45
-     - 80.0
-     - 84.8
-     - 75.8
-   * - Gain-stage loop phase margin, deg (gain_loop)
+     - 63.2
+     - 67.8
+     - 59.3
+   * - Gain-stage loop phase margin, worst of codes 1, 6 and 14, deg (gain_loop)
      - at least 45
-     - 92.3
-     - 95.4
-     - 90.8
+     - 105.7
+     - 105.8
+     - 106.1
+   * - vref buffer loop phase margin, worst of codes 1, 6 and 14, deg (buffer_loop)
+     - at least 45 (project)
+     - 79.4
+     - 78.2
+     - 72.2
+   * - Comparator sampling follower phase margin, deg (follower_loop)
+     - at least 45 (project)
+     - 90.4
+     - 92.1
+     - 88.8
    * - Baseline loop phase margin, deg (blh_loop)
      - at least 60
-     - 89.9
-     - 89.4
-     - 90.3
+     - 89.3
+     - 89.0
+     - 89.5
    * - Baseline loop crossover, kHz (blh_loop)
-     - 
-     - 0.85
+     -
+     - 0.84
      - 0.45
-     - 1.41
+     - 1.38
+   * - Smallest Vds over Vdsat of the signal path's saturated devices, mV (margin)
+     - at least 50 (project)
+     - 102.7
+     - 53.6
+     - 73.8
+   * - HG excursion for a 1 mV step on vdda, fC/mV at the input (supply)
+     - at most 0.1 (project)
+     - 0.038
+     - 0.028
+     - 0.050
+   * - Largest transfer from vdda to HG, 10 kHz to 100 MHz, fC/mV (supply)
+     - at most 0.1 (project)
+     - 0.052
+     - 0.034
+     - 0.072
+   * - The same two figures for vddd, fC/mV (supply)
+     - at most 0.1 (project)
+     - 0.002, 0.004
+     - 0.003, 0.004
+     - 0.002, 0.002
+   * - The same two figures for vss, fC/mV (supply), unmet
+     - at most 0.1 (project)
+     - 0.90, 1.05
+     - 0.93, 1.07
+     - 0.85, 1.00
+   * - The same two figures for vin_ref, fC/mV (supply), unmet
+     - at most 0.1 (project)
+     - 1.14, 1.40
+     - 1.19, 1.44
+     - 1.08, 1.32
    * - Model against transistors, HG peak at 30 fC, % (model)
      - at most 5
-     - 0.22
-     - 1.32
-     - 0.51
+     - 0.37
+     - 0.97
+     - 2.07
+   * - Model's own calibrated peaking time, ns (model)
+     - 64.4 to 75.6 (project)
+     - 71.5
+     - 72.5
+     - 71.0
+   * - Model cal_fault (model)
+     - 0 (project)
+     - 0
+     - 0
+     - 0
    * - LG 1 us after 300 fC, % of its peak, on the model (model), stretch
      - at most 1
-     - 0.006
-     - 0.005
-     - 0.006
+     - 0.002
+     - 0.001
+     - 0.003
    * - Logic bench failures (logic, no corner)
      - 0
      - 0
-     - 
-     - 
+     -
+     -
    * - Outputs unknown after reset in Icarus (logic, no corner)
      - 0
      - 0
-     - 
-     - 
+     -
+     -
 
 The ENC is an estimate from .noise at the operating point: ngspice has no periodic noise analysis and its devices
 are silent in transient. It integrates the HG output noise from 1 kHz to 1 GHz, with the shot noise of the
 detector leakage, at the code that the calibration picks at that corner, and divides by the gain that the same
 bench measures.
 
-The test charge enters through the drawn injection capacitor, so it follows the capacitor corner, and every gain is
-taken per charge measured from the source current. About 5% of that charge goes into the wiring of the inj net
-rather than through the capacitor (207 of 218 fF at tt, from the model bench's preamplifier run), so the gain per
-charge at the input, which a detector's charge sees, is about 5% above the gain listed (DR20).
+The test charge enters through the drawn injection capacitor. Each bench that uses it first measures the capacitor
+at the corner in a run of the front end of its own, sets the step to 30 fC over that value, and takes the charge as
+the capacitor times the step across it, so every gain above is per charge at the input, as a detector's charge
+sees it. The source delivers about 5% more, which charges the inj net's wiring; the channel bench prints it as the
+source charge (DR20).
 
 The figures below are made by ``make plots``, which runs the decks and scripts in doc/plots/ through
 ``signoff sim doc/plots/plots.toml`` (outside CI) and draws each figure with gnuplot. Every run has the extracted
-preamplifier and the other blocks as schematics. Each caption names its run.
+preamplifier and the other blocks as schematics. Each caption names its run. The figures of pulses, linearity,
+noise, code sweep and calibration were drawn at commit 633a038 and have not been drawn again since: they show the
+channel as it was then, before the vin_ref pin, the bond wires, the op-amps' new compensation, the seven-unit
+arrays and the 89 mV threshold, and with the gains per charge from the source. Their figures differ from the table
+above, which is the channel as it stands. The layout picture is drawn from the current layout.
 
 .. figure:: pulses.png
 
@@ -234,10 +322,13 @@ Preamplifier layout
 
 .. image:: preamp_layout.png
 
-The picture is made by ``make plots`` (layout/preamp_png.py) from the layout that layout/preamp.tcl draws. From
-``signoff run signoff/preamp.toml``: 37,210 um2 (about 314 by 119 um), no DRC error in the kit's KLayout deck or
-in Magic's full rules, an LVS match in netgen, and a preamplifier loop phase margin of 66.1, 70.9 and 48.0 degrees
-at tt, ss_cold and ff_hot on the extracted netlist, with the 5 pF detector and the shaper's input resistor as load.
+The picture is made by ``make plots`` (layout/preamp_png.py) from the layout that layout/preamp.tcl draws; it
+was drawn again from the current layout. From ``signoff run signoff/preamp.toml`` in the ``.ci/run`` of commit
+ff4dcd2: 39,032 um2, no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match in netgen, and
+SIGNOFF PASS. Its preamplifier loop phase margin on the extracted netlist, with the 5 pF detector and the shaper's
+input resistor as load, is 66.0, 69.2 and 57.0 degrees at tt, ss_cold and ff_hot (``signoff sim
+signoff/preamp.toml preamp_loop`` at the same commit). The input device's source and well are on the vin_ref pin,
+and the trim switches are transmission gates with their wells on vdda and bodies on vss.
 Cf and the injection capacitor are one row of nine interleaved units with dummies all round, the 39 resistor units
 lie side by side with a dummy at each end, and the sinks and the PMOS mirror are matched groups with dummy
 fingers.
@@ -249,7 +340,7 @@ After rst_n rises, two clock cycles synchronise the reset, the code is set to 8,
 with sample high, so that a pulse cut short by a reset has died away. It then runs five trials of 80 cycles: four
 successive-approximation trials from code 8 and one check trial at the final code. In each trial the code is set,
 the comparator samples the HG baseline for 15 cycles, the sampling capacitor's bottom plate steps to vthstep
-(0.1 V, about 20% of the calibration pulse), and calinj injects 5 uA for two cycles (50 fC). The synchronised
+(89 mV, about 18% of the calibration pulse), and calinj injects 5 uA for two cycles (50 fC). The synchronised
 comparator output is counted, and a count above 29 clears the trial bit. The check trial must count within 2 of
 29. A trial whose comparator is high before the injection, never rises or never falls, or a check trial out of
 tolerance, is repeated once in the whole calibration, and a second failure sets cal_fault. cal_done rises after
@@ -267,8 +358,8 @@ code is 15, and asserting rst_n at any time, during a search too, starts a new c
 Trim range
 ----------
 
-The code sets the three capacitor arrays and the preamplifier's feedback resistor together. Each array is 8 fixed
-and 15 switched units of 46.8 fF, 0.57 to 1.64 of its capacitance at code 6. Rf is R1 (345.6 kOhm) in parallel
+The code sets the three capacitor arrays and the preamplifier's feedback resistor together. Each array is 7 fixed
+and 15 switched units of 46.8 fF, 0.54 to 1.69 of its capacitance at code 6. Rf is R1 (345.6 kOhm) in parallel
 with R2, which is 12 plus code units of 28.8 kOhm, so Rf runs from 173 to 239 kOhm.
 
 .. figure:: code_sweep.png
@@ -279,7 +370,8 @@ with R2, which is 12 plus code units of 28.8 kOhm, so Rf runs from 173 to 239 kO
    as in the channel bench) rather than code 6 (71.0 ns), because it matches the time over threshold to its target
    count, not the peaking time.
 
-The calibration lands on these codes, from the same sign-off run:
+The calibration lands on these codes, from the channel bench at commit 19055f5 (after the code sweep above was
+drawn, the arrays lost one fixed unit, so code c there and code c + 1 here have the same capacitance):
 
 .. list-table::
    :header-rows: 1
@@ -289,13 +381,13 @@ The calibration lands on these codes, from the same sign-off run:
      - Peaking time (ns)
    * - tt
      - 5
-     - 68.4
+     - 70.9
    * - ss_cold
      - 1
-     - 70.0
+     - 72.1
    * - ff_hot
-     - 12
-     - 68.0
+     - 13
+     - 72.1
 
 Real-number model
 -----------------
@@ -337,7 +429,8 @@ writes the parameter file, calibrates the model, and then runs the transistor fr
 30 fC at the preamplifier input. The committed sets tests/cases/model_tt.params, model_ss_cold.params and
 model_ff_hot.params are written by ``make model-params``.
 
-Parameters at code 8, from the sign-off run (the same as the committed sets that ``make model-params`` writes):
+Parameters at code 8, from ``make model-params`` at commit 19055f5 (the committed sets; the model bench's
+model_params row holds the sets that it makes in CI within 1% of them):
 
 .. list-table::
    :header-rows: 1
@@ -347,59 +440,60 @@ Parameters at code 8, from the sign-off run (the same as the committed sets that
      - ss_cold
      - ff_hot
    * - preamp_rf_8 (kOhm)
-     - 216.8
-     - 240.9
-     - 192.0
+     - 216.3
+     - 240.3
+     - 191.7
    * - preamp_cf_8 (fF)
-     - 236.7
-     - 270.9
-     - 203.4
+     - 236.1
+     - 269.5
+     - 205.3
    * - preamp_rise_8 (ns)
-     - 6.27
-     - 5.93
-     - 7.94
+     - 6.02
+     - 5.86
+     - 6.75
    * - shaper_gain_8
-     - 0.963
-     - 0.964
-     - 0.963
+     - 0.890
+     - 0.890
+     - 0.890
    * - 1/shaper_w0_8 (ns)
-     - 22.9
-     - 28.3
-     - 18.0
+     - 22.4
+     - 27.4
+     - 17.7
    * - shaper_q_8
-     - 0.546
-     - 0.526
-     - 0.561
+     - 0.562
+     - 0.537
+     - 0.581
    * - gain_dc
-     - 5.265
-     - 5.268
-     - 5.258
+     - 5.457
+     - 5.469
+     - 5.343
    * - gain_zero, gain_pole, gain_pole2 (ns)
-     - 3.45, 12.5, 1.85
-     - 3.85, 15.1, 1.58
-     - 3.74, 10.2, 2.76
+     - 0.72, 14.3, 0.28
+     - 1.41, 17.1, 0.43
+     - 2.57, 11.9, 2.71
    * - calinj_current (uA)
-     - 5.01
-     - 4.96
-     - 4.93
+     - 4.98
+     - 4.78
+     - 4.91
    * - blh_rate (1/s)
-     - 513
-     - 273
+     - 512
+     - 272
      - 856
    * - blh_filter (us)
-     - 2.01
-     - 2.72
-     - 1.75
+     - 1.90
+     - 2.63
+     - 1.64
    * - comp_step_rise (mV)
-     - 104.8
-     - 115.7
-     - 93.9
+     - 92.9
+     - 102.5
+     - 83.5
    * - comp_delay_rise, comp_delay_fall (ns)
-     - 2.92, 4.56
-     - 3.04, 4.76
-     - 2.93, 4.70
+     - 4.07, 6.84
+     - 4.25, 7.18
+     - 4.11, 7.17
 
-Agreement with the transistors at the model's own code, from the sign-off run:
+Agreement with the transistors at the model's own code, from the model bench runs of ``make model-params`` at
+commit 19055f5:
 
 .. list-table::
    :header-rows: 1
@@ -413,32 +507,32 @@ Agreement with the transistors at the model's own code, from the sign-off run:
      - Peaking, model / transistors (ns)
      - lg_recovery_pct
    * - tt
-     - 6
-     - 314.19
-     - 314.88
-     - 0.219
-     - 0.486
-     - 72.0 / 70.95
-     - 0.0060
+     - 5
+     - 317.47
+     - 318.63
+     - 0.366
+     - 0.687
+     - 71.5 / 70.95
+     - 0.0016
    * - ss_cold
      - 1
-     - 297.46
-     - 301.42
-     - 1.315
-     - 2.015
-     - 71.0 / 69.95
-     - 0.0049
+     - 297.22
+     - 300.14
+     - 0.974
+     - 1.633
+     - 72.5 / 72.25
+     - 0.0011
    * - ff_hot
-     - 13
-     - 325.49
-     - 323.83
-     - 0.513
-     - 0.296
-     - 72.0 / 69.85
-     - 0.0064
+     - 12
+     - 309.26
+     - 315.79
+     - 2.068
+     - 1.635
+     - 71.0 / 70.35
+     - 0.0025
 
-The model calibrates one code above the transistor channel at tt and ff_hot (DR21). It has no noise, no charge
-kick at a code change and no slewing, and it does not model the preamplifier's recovery from saturation.
+The model calibrates one code below the transistor channel at ff_hot (DR21). It has no noise, no charge kick at a
+code change and no slewing, and it does not model the preamplifier's recovery from saturation.
 
 Calibration logic
 -----------------
@@ -478,10 +572,15 @@ ff_hot.
 Crossings
 ---------
 
-``make crossings`` runs the channel bench and the four loop benches at the crossings of transistor corner, supply,
-temperature and passive corner that benches/crossings.toml adds to the channel's corners. It is not part of CI.
-The run with the extracted preamplifier and the current logic (cal_done 2.249 us after reset release at each
-crossing) met every row at each crossing.
+``make crossings`` runs the loop benches, the margin bench, the noise bench (ENC and supply pins) and the channel
+bench at the crossings of transistor corner, supply, temperature and passive corner that benches/crossings.toml
+adds to the channel's corners, and the margin and loop benches at sf and fs, 1.6 V and 0 C. It is not part of CI.
+The figures below are from its commands at commit ff4dcd2, the four crossings run at once; the channel bench at
+ss_cold_low, ff_hot_high and tt_hot_low timed out under that load and was run again alone at the same commit.
+Four figures miss: the peaking time at ff_hot_high, the ENC at ff_hot_high, and the headroom at ss_cold_low and
+at sf_cold; each stands in signoff/pending. The vss and vin_ref supply rows miss at every crossing as at the
+corners (0.85 to 1.48 fC/mV); vdda is at most 0.072 fC/mV and vddd at most 0.004. The return-edge rows are at
+most 0.65 mV, and no trim-switch junction is forward-biased.
 
 .. list-table::
    :header-rows: 1
@@ -489,40 +588,62 @@ crossing) met every row at each crossing.
    * - Crossing
      - Code
      - Peaking (ns)
-     - HG (mV/fC)
-     - LG (mV/fC)
-     - Phase margin, preamp / shaper / gain / baseline (deg)
+     - HG, LG (mV/fC)
+     - ENC (e-)
+     - Phase margin, preamp / shaper / gain / baseline / buffer / follower (deg)
+     - Headroom (mV)
    * - ss, 1.6 V, 0 C, passives low
-     - 14
-     - 66.5
-     - 9.88
-     - 1.95
-     - 63.2 / 76.7 / 89.5 / 89.6
+     - 13
+     - 67.1
+     - 10.46, 2.03
+     - 939
+     - 62.4 / 58.2 / 104.2 / 89.3 / 75.0 / 90.5
+     - 13.7 (missed, baseline holder's replica sink)
    * - ff, 1.6 V, 70 C, passives low
-     - 12
-     - 68.4
-     - 10.36
-     - 2.06
-     - 58.7 / 75.8 / 91.2 / 88.2
+     - 13
+     - 72.1
+     - 10.48, 2.07
+     - 1072
+     - 57.1 / 58.2 / 106.3 / 87.6 / 72.4 / 90.0
+     - 71.8
    * - ff, 2.0 V, 70 C, passives high
      - 1
-     - 74.8
-     - 9.61
-     - 2.01
-     - 67.3 / 82.6 / 95.4 / 89.0
+     - 77.1 (missed)
+     - 9.96, 2.08
+     - 1263 (missed)
+     - 66.1 / 67.4 / 107.7 / 87.9 / 79.4 / 90.6
+     - 100.4
    * - tt, 1.8 V, 70 C, passives low
-     - 13
-     - 69.1
-     - 10.17
-     - 2.02
-     - 57.8 / 75.6 / 90.5 / 89.3
+     - 11
+     - 68.4
+     - 11.02, 2.18
+     - 1078
+     - 56.5 / 57.9 / 104.9 / 88.9 / 71.5 / 89.9
+     - 70.4
+   * - sf, 1.6 V, 0 C
+     -
+     -
+     -
+     -
+     - 70.1 / 68.0 / 105.6 / - / 77.1 / 91.1
+     - 28.8 (missed, bias MN9)
+   * - fs, 1.6 V, 0 C
+     -
+     -
+     -
+     -
+     - 67.0 / 68.0 / 107.5 / - / 77.7 / 91.4
+     - 111.0
 
 Mismatch
 --------
 
-``make peaking-mismatch`` runs the channel bench over 30 fixed mismatch seeds at tt (benches/mismatch.toml), in
-which signoff sim judges each row on its worst sample, and then prints a table of every sample. It is not part of
-CI. In the run with the extracted preamplifier and the current logic every sample met every row.
+``make peaking-mismatch`` runs the channel bench over fixed mismatch seeds at tt (benches/mismatch.toml), in which
+signoff sim judges each row on its worst sample, and then prints a table of every sample. It is not part of CI.
+At commit ff4dcd2 it ran with MISMATCH_SAMPLES=10, the first 10 of its 30 seeds, with five at a time; the full
+30-seed run is open in signoff/pending. Sample 6 did not run: the kit's mismatch draw gave the baseline holder's
+XMB (0.42 um fingers) a negative Pclm, which BSIM4's parameter check treats as fatal, so ngspice stopped, and
+that sample is a failure of the run. The figures of the other nine samples, read from their run folders:
 
 .. list-table::
    :header-rows: 1
@@ -532,29 +653,44 @@ CI. In the run with the extracted preamplifier and the current logic every sampl
      - Largest
      - Limit
    * - Peaking time (ns)
-     - 67.7 (sample 28)
-     - 73.9 (sample 7)
+     - 70.61 (sample 9)
+     - 73.36 (sample 7)
      - 64.4 to 75.6
    * - HG gain (mV/fC)
-     - 9.65 (sample 6)
-     - 10.27 (sample 9)
+     - 10.32 (sample 7)
+     - 10.74 (sample 9)
      - 8.8 to 11.2
+   * - LG gain (mV/fC)
+     - 2.057 (sample 7)
+     - 2.153 (sample 10)
+     - 1.76 to 2.24
    * - Code
      - 5
-     - 7
-     - 0 to 15
+     - 6
+     - 1 to 14
    * - cal_fault
      - 0
      - 0
      - 0
 
-Samples that calibrate to code 7 sit near 73 ns and those at code 5 near 68 ns. The count at the boundary between
-two codes moves with the comparator's and the baseline's offsets, so the code step sets most of the spread.
+Samples at code 6 sit near 73.3 ns and those at code 5 near 71 to 72 ns; the count at the boundary between two
+codes moves with the comparator's and the baseline's offsets, so the code step sets most of the spread.
 
 Open items
 ----------
 
-signoff/pending holds one row for each open item with its reason, and it is empty: every row of the
-specification is met at every corner, the stretch rows too. The following are not part of CI and were run by hand
-for the figures above: ``make crossings``, ``make peaking-mismatch``, ``make plots`` and ``make model-params``. The
-gains are given per charge from the injection source, about 5% below the gain per charge at the input (DR20).
+signoff/pending holds one row for each open item with its reason, and CI prints it. Every row of the
+specification is met at every corner, the stretch rows too. The project's supply rows on vss and vin_ref are
+unmet at every corner (0.85 to 1.44 fC/mV against 0.1) and stand there after three recorded attempts
+(doc/attempts/), so the channel's configuration ends SIGNOFF OPEN, not SIGNOFF PASS, and is not signed off. The
+``.ci/run`` of commit ff4dcd2 on a fresh clone with an empty HOME exited 0, with SIGNOFF OPEN for the channel and
+SIGNOFF PASS for the preamplifier (design notes, Run time).
+
+Four figures of ``make crossings`` miss at crossings outside the specification's corners (Crossings above) and
+stand in signoff/pending as open items: the peaking time and the ENC at ff, 2.0 V, 70 C with high passives, and
+the headroom at ss, 1.6 V, 0 C with low passives and at sf, 1.6 V, 0 C. The mismatch run covers the first 10 of
+its 30 seeds (Mismatch above), and the 30-seed run is open there too.
+
+The following are not part of CI and were run outside it for the figures above: ``make crossings``, ``make
+peaking-mismatch`` and ``make model-params``. ``make plots`` was not run again after commit 633a038 (see the
+figures' note above).

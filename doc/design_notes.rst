@@ -15,17 +15,22 @@ Preamplifier
    kOhm above the sink reference, so the folding node sits near 0.6 V at every corner. An lvt PMOS mirror turns
    the cascode current around onto a cascoded high-impedance node, which keeps the amplifier inverting ahead of
    the NMOS common-source output stage with Miller compensation. The sinks run from a local, filtered reference
-   rather than from vbn, whose noise they multiplied. The block draws about 300 uA.
+   rather than from vbn, whose noise they multiplied. The block draws about 300 uA. The input device's source and
+   well sit on their own pin, vin_ref, which the detector returns to, so that the input device and the detector
+   see the same supply (DR23). vin_ref carries the input device's 180 uA and nothing else.
 
 Trim
    One code trims the three capacitor arrays and Rf together. Rf is R1 (twelve units of 28.8 kOhm) in parallel
-   with R2 (twelve fixed units and binary segments of 1, 2, 4 and 8 units, each shorted by a PMOS switch while its
-   bit is low), so RfCf moves by about 0.3 of the shaper's relative step. Trimming the shaper alone let the
+   with R2 (twelve fixed units and binary segments of 1, 2, 4 and 8 units, each shorted by a transmission gate
+   while its bit is low), so RfCf moves by about 0.3 of the shaper's relative step. Trimming the shaper alone let the
    preamplifier's tail set the time over threshold, and trimming the whole shaping by one factor left the gain
-   following Cf, which moves by 13% with the capacitor corner (see the attempts below). Each array is 8 fixed and
-   15 switched units of one 46.8 fF capacitor, 0.57 to 1.64 of the capacitance at code 6. Cf and the injection
-   capacitor are 5 and 4 units of one 49 fF capacitor, so the drawn injection capacitor is about 219 fF and the
-   benches drive it with 137.3 mV for 30 fC. The target count is 29. Reset holds code 15, so that no open unit can
+   following Cf, which moves by 13% with the capacitor corner (see the attempts below). Each array is 7 fixed and
+   15 switched units of one 46.8 fF capacitor, 0.54 to 1.69 of the capacitance at code 6. Cf and the injection
+   capacitor are 5 and 4 units of one 49 fF capacitor, so the drawn injection capacitor is about 207 fF at tt (218
+   fF with the inj net's wiring). The benches measure it at each corner and step it by 30 fC over its value. The
+   switches are lvt transmission gates with their wells on vdda and their bodies on vss, 8, 4, 2 and 1 um wide from
+   bit 0 to bit 3 so that each on-resistance scales with its segment, each with a full-size dummy driven in
+   antiphase on its far side. The target count is 29. Reset holds code 15, so that no open unit can
    charge up before the search.
 
 Shaper
@@ -39,6 +44,12 @@ Gain stage
    times over. The vref buffer's input is filtered at about 10 kHz (2 MOhm and 8 pF). vrefbuf is also a port of
    the block, for the capacitor array.
 
+Op-amp
+   The pair (W=280 L=0.7) has its wells on its tail. With the wells on vdda, the body effect coupled vdda into the
+   shaper's inverting input through the pair's gate, which the bridging capacitor turned into half a millivolt on
+   LG per millivolt of supply near 6 MHz (DR37). The pair drains' junctions then load the tail, which follows the
+   input, so the compensation is 0.81 pF and 1.7 kOhm.
+
 Comparator
    The amplifier follows HG onto the 1 pF sampling capacitor while sample is high, which stores its own offset,
    and two inverters follow. The capacitor's bottom plate steps from vss to vthstep, not from vref to vref plus a
@@ -47,12 +58,21 @@ Comparator
 Baseline holder
    The pseudo-resistor's gate follows HG through the replica's gate capacitance rather than through a source
    follower, which does not fit between 0.2 and 0.5 V. A clamp limits the reverse current at start-up, and an
-   80 kHz output filter keeps the integrator amplifier's noise off vplus. Cint is 2.2 pF.
+   80 kHz output filter keeps the integrator amplifier's noise off vplus. Cint is 2.2 pF. An 85 kHz filter (930
+   kOhm and 2 pF) sits ahead of the pseudo-resistor and its replica, so that a test pulse's return edge, which
+   holds HG at ground for a few hundred ns, moves their terminal by tens of mV only and the gate stays inside the
+   clamp (DR26). The filter costs the holder its rate behaviour (DR36).
 
 Bias
-   vthstep is a 0.1 V step above vss, 20% of the calibration pulse, from 100 uA into 1 kOhm with 5 pF. The NMOS
+   vthstep is an 89 mV step above vss, 18% of the calibration pulse, from 100 uA into 0.89 kOhm with 5 pF. The NMOS
    units inside the block are W=40 L=10 (the same W/L as the blocks' W=4 L=1 unit), because their 1/f noise
-   reached HG through vref and the baseline holder. No other block uses vbn or vbnc.
+   reached HG through vref and the baseline holder. No other block uses vbn or vbnc. The vbpc diode is 1/8 of a
+   unit, the vref string's PMOS pair is low-threshold, and the PMOS reference's sink takes its cascode gate from a
+   tap 3.5 kOhm below iref, each to keep its sink out of triode at 1.6 V and 0 C (DR28).
+
+Decoupling
+   The channel carries 84 pF of thin-oxide gate capacitance on vdda and 17 pF on vddd (12,000 um2 of gate), and
+   none on vin_ref, where it would hand vss's signal currents to the input device's source.
 
 Calibration
    The threshold is 20% of the calibration pulse, not 40%. At 40% the pulse's amplitude, which falls as the shaper
@@ -119,7 +139,7 @@ Design failures
      - The sampling capacitor's bottom plate dumped 200 fC into vref (0.3 pF of its own) at each sample edge, a
        160 mV spike that reached the shaper through the array and the baseline holder (baseline shift 48 mV over
        the calibration).
-     - The bottom plate steps between vss and a 1 kOhm, 5 pF vthstep.
+     - The bottom plate steps between vss and a 1 kOhm (now 0.89 kOhm), 5 pF vthstep.
    * - comparator
      - Offset sigma of 8.5 mV.
      - Offset storage on the sampling capacitor, sigma 0.43 mV.
@@ -217,6 +237,168 @@ Design failures
      - The drawn Cf came out 7% large (about 2.6 fF a unit from Magic's MIM extraction and 6 fF of wiring), which
        cut the HG gain at ss_cold to 8.95 mV/fC and lengthened its peaking time to 74.7 ns.
      - Cf units of 49 fF, so that the drawn Cf is 265 fF, with the target count moved to 29.
+   * - opamp
+     - The pair's wells on vdda coupled vdda into the shaper's inverting input through the body effect, 0.24 to 0.28
+       fC/mV at HG.
+     - Wells on the tail.
+   * - opamp
+     - With the wells on the tail and the wiring estimates, the shaper loop at code 14 kept 44.8 degrees at ff_hot.
+     - Compensation of 0.81 pF and 1.7 kOhm (58.4 degrees).
+   * - opamp
+     - The tail was 6 mV over saturation at sf, 1.6 V and 0 C, with the W=200 L=1 pair's Vsg at the shaper's 0.75 V
+       input.
+     - W=280 L=0.7 with the wells on the tail (97 mV). W=400 L=0.5 left the gain stage's pair 43 mV at ff_hot.
+   * - bias
+     - MN9 in triode, because MP7 at 1/12 of a unit put vbpc at 0.12 V at ss_cold. At 1/6 the calibration charge fell
+       1.3% at ss_cold and the model's code moved.
+     - MP7 at 1/8.
+   * - bias
+     - MN8 in triode, because a standard-threshold diode took 1.29 V at 1.6 V and 0 C.
+     - Low-threshold MP5 and MP6.
+   * - bias
+     - MN4 had 30 mV at sf.
+     - Its gate on a tap 35 mV below iref.
+   * - comparator
+     - The vstep gate capacitor sat below threshold and gave about 1 pF, not 3 pF.
+     - A 3 pF MIM capacitor.
+   * - blh
+     - The replica's gate-to-well capacitance pulled the pseudo-resistor's gate with HG to ground on a test pulse's
+       return edge, and the nA clamp could not resupply the charge (+24.5 mV at ff_hot after -300 fC).
+     - An 85 kHz input filter ahead of the pseudo-resistor and its replica.
+   * - blh
+     - An active one-sided clamp of the input to vref gave returns near 0.06 mV but held the input during start-up,
+       when HG sits at ground for milliseconds, and settling took about 9 ms at tt.
+     - Dropped.
+   * - blh
+     - The input pair was in triode at ff_hot, the standard-threshold mirror's gate at 0.80 V.
+     - Mirror at W/L 2.
+   * - preamp
+     - The trim switches' wells on fb were forward-biased at large charge, and the switches opened at a low output.
+     - Transmission gates with wells on vdda and bodies on vss.
+   * - preamp
+     - Equal 2 um switches with their wells on vdda gave code steps of 0.74 to 1.39 of their weight at ss_cold.
+     - Widths binary with the segments.
+   * - preamp
+     - The first transmission gates (16, 8, 4 and 2 um, half-size dummies) left up to 7.3 mV on HG when the
+       comparator sampled its baseline after a code step, and ff_hot calibrated to 15 on the schematic.
+     - 8, 4, 2 and 1 um with full-size dummies (at most 3 mV).
+   * - preamp layout
+     - A t4 riser clashed with the array's in drop, so the script wrote no layout.
+     - The switch rows start at x = 171.8.
+   * - benches
+     - With 1 nH bond wires every bench followed their undamped gigahertz resonance, and the channel bench took 2.7
+       times as long.
+     - 2 Ohm across each wire's inductance (DR35).
+   * - benches
+     - At the default reltol of 1e-3 the channel bench's HG baseline wandered by about 0.5 mV.
+     - reltol 2e-4 in the channel bench.
+   * - benches
+     - A ``meas`` window past the end of a run returns 0 without an error.
+     - Each measure checks its windows.
+   * - benches
+     - The vref buffer's loop gain taken from its closed-loop response read about 10 degrees high.
+     - A Tian probe in a copy of the netlist opened at the buffer's inverting input.
+   * - model
+     - The gain stage's fit to 20 MHz found no two real poles at ff_hot once the op-amp's compensation grew.
+     - Fit to 10 MHz.
+   * - model
+     - With the holder's input filter, its slope over the first microsecond of a step read negative at ss_cold.
+     - Slope taken from 10 to 20 us after the step.
+   * - channel
+     - Once the op-amps' compensation grew to 0.81 pF and the wiring estimates went in, the calibration's target
+       count sat at a longer pulse: 72.1, 74.7 and 73.6 ns at tt, ss_cold and ff_hot (codes 5, 1 and 13), and the
+       gains per charge at the input put LG at 2.23 mV/fC at tt, with one mismatch sample at 2.25.
+     - See the next three rows.
+   * - shaper
+     - Ra 4% longer for a lower LG raised the calibrated peaking time at ss_cold to 75.7 ns, since Ra also sets the
+       shaper's omega0 and Q; a smaller gain-stage roll-off capacitor (0.3 pF) raised it to 77.1 ns.
+     - Ra with a shunt Rsh to vplus, a Thevenin pair with the old source impedance, so only K falls.
+   * - bias, capdac
+     - A lower target alone would have put ss_cold at code 0: its calibration sits between eight and nine array
+       units, and with eight fixed units code 1 is nine, 75.4 ns.
+     - Seven fixed units and vthstep lowered from 100 to 89 mV (noise-bench codes with seven fixed units and
+       vthstep 10%, 20% and 30% lower: ss_cold at code 1, 0 and 0).
+
+Supply rejection
+----------------
+
+The supply measures run in the noise bench (benches/noise.tcl, with benches/supply_frontend.spice and its shared
+measures supply_step.control and supply_ac.control), which calibrates the channel once and then holds the front end
+at the code found, first for the ENC and then for the supply pins, with the logic idle as it is after calibration.
+It measures the HG gain for a 30 fC detector charge, steps each supply pin in turn by 1 mV with 1 ns edges against
+the bench ground, and sweeps each pin from 10 kHz to 100 MHz. HG is read against the chip's vss under its load, and
+each excursion or transfer is divided by the gain, so every figure is the charge at the input that would move HG as
+much. Figures from ``signoff sim`` at commit 19055f5 (its former supply bench, the same decks) with the extracted
+preamplifier, in fC/mV, step and sweep:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - tt
+     - ss_cold
+     - ff_hot
+     - Goal
+   * - vdda
+     - 0.038, 0.052
+     - 0.028, 0.034
+     - 0.050, 0.072
+     - 0.1
+   * - vddd
+     - 0.002, 0.004
+     - 0.003, 0.004
+     - 0.002, 0.002
+     - 0.1
+   * - vss
+     - 0.90, 1.05
+     - 0.93, 1.07
+     - 0.85, 1.00
+     - 0.1 (unmet)
+   * - vin_ref
+     - 1.14, 1.40
+     - 1.19, 1.44
+     - 1.08, 1.32
+     - 0.1 (unmet)
+
+Before the vin_ref pin, a 1 mV step on vdda gave about 6 fC. With the pin alone, vdda still gave 0.15 to 0.28
+fC/mV through the op-amp pair's body effect, which the wells on the tail removed (DR37).
+
+vss and vin_ref stay unmet after three attempts, each recorded in doc/attempts/. A step between the two moves the
+input node, and with it the preamplifier's output, against the shaper's inputs, which are referred to vss. At the
+shaper the step is a level change of pre, whose high-frequency part cannot be told from a charge of Cf times the
+step (0.27 fC/mV), whatever filter follows pre, and whose low-frequency part passes the shaper and gain stage with a
+gain near 5 until the baseline holder removes it about 100 us later (0.5 fC/mV). The input node's other capacitances
+(the injection capacitor's return, the input trace, the input device's drain overlap, Rf's body) add the rest. The
+attempts, the second and third in scratch decks on the schematic at tt with the tree as it stood before the headroom
+changes, none of them committed:
+
+1. The vin_ref pin for the input device's source and well, with the detector returned to it (the design as
+   built): the figures above.
+2. The input node's other capacitances returned to vin_ref (the injection source, the input trace and Rf's body
+   terminal): the largest vin_ref transfer fell from 22.7 to 17.2 dB, about 0.7 fC/mV, with the dc path unchanged
+   at 14.3 dB.
+3. The baseline holder's output filter split between vss and vin_ref (5, 7 and 9 pF of its 14 pF), so that vplus
+   follows vin_ref in band: the transfer fell to 1 to 6 dB between 200 kHz and 1 MHz but rose to 15.8 to 19.8 dB
+   near 8 MHz, where the shaper's response to vplus and to pre differ.
+
+Meeting 0.1 fC/mV on these pins needs the shaper and gain stage to take pre against a copy of the input node's level
+rather than against vss, a pseudo-differential chain: a matched network with three more capacitor arrays on the
+shaper's non-inverting side, a buffered replica of the input level that the baseline holder trims instead of
+vplus, and a gain stage that subtracts that level. By the noise listing at tt the second Rb alone adds about 14% to
+the HG noise power, about 7% to the ENC. That is a change of architecture, which needs its own review before it is
+built, so the rows stay open in signoff/pending.
+
+Wiring estimates
+----------------
+
+The schematic blocks carry estimated wiring on every internal net, sized from the capacitance-only extraction of
+the drawn preamplifier. There, two-terminal joints between resistor units carry about 1.2 fF, local nets with a
+track to a port 9.4 fF (median; about 5 fF plus 1.2 fF per finger), nets between device groups 19.5 fF (median;
+about 0.22 fF per um routed), and nets on the 44 to 62-finger devices 108 to 212 fF, which follow their width
+(fold, 570 um of device on it, has 212 fF). The estimate for a net is therefore 5 fF plus 0.35 fF per um of device
+width on it, 1 fF more for each resistor or capacitor end, and 1.2 fF for a joint between resistors. The nets
+between blocks keep the estimates of the parent netlists. The largest are the op-amp's tail (257 fF), its two
+mirror nodes (153 and 145 fF) and the bias block's vthstep source (117 fF).
 
 Peaking-time budget
 -------------------
@@ -232,8 +414,8 @@ calibration carries the terms below. Each is given as a share of 70 ns, against 
      - Size
      - Source
    * - Code step
-     - 4.8% at ss_cold, 3.2% at tt, 2.1% at ff_hot
-     - Half a step of (8 + code), about 0.85 of it in peaking time, at the codes the corners land on (1, 5, 12).
+     - 5.3% at ss_cold, 3.5% at tt, 2.1% at ff_hot
+     - Half a step of (7 + code), about 0.85 of it in peaking time, at the codes the corners land on (1, 5, 13).
    * - Count step
      - 2.4%
      - Half of 5 ns of time over threshold, which moves the peaking time 0.68 times as much. The search keeps the
@@ -249,17 +431,35 @@ calibration carries the terms below. Each is given as a share of 70 ns, against 
    * - Shape and threshold
      - about 1.5%
      - The share of Rf in the trim was chosen so that the pulse shape and the threshold's resistor corner cancel
-       over the corners. The channel runs at the calibrated codes span 68.1 to 70.0 ns.
+       over the corners. The threshold is 89 mV, lowered from 0.1 V so that the target count falls at 70 to 72
+       ns again after the op-amps' compensation grew (design failures).
 
-The linear sum at ss_cold is 7.8%. The channel runs land within 2.7% of 70 ns at every corner.
+The linear sum at ss_cold is 8.3%, above the row's 8%; the terms do not all reach their worst together. The
+channel bench at commit 19055f5 gives 70.9, 72.1 and 72.1 ns at tt, ss_cold and ff_hot (codes 5, 1 and 13), within
+3.0% of 70 ns.
 
 Crossings
 ---------
 
-``make crossings`` runs the four loop benches and the channel bench at the crossings of transistors, supply and
-passives, from benches/crossings.toml, which adds them as corners to signoff/laishape.toml. The datasheet lists
-the figures of the last run, with the extracted preamplifier and the current logic. Every row is met at each
-crossing, and the code stays within 1 to 14.
+``make crossings`` runs the loop benches, the margin bench, the noise bench and the channel bench at the crossings
+of transistors, supply and passives, from benches/crossings.toml, which adds them as corners to
+signoff/laishape.toml, and the margin and loop benches at sf and fs, 1.6 V and 0 C. The datasheet lists the figures
+of its commands at commit ff4dcd2. Four figures miss there, each in signoff/pending:
+
+- ff, 2.0 V, 70 C, high passives: the calibration ends at code 1 with 77.1 ns. Its time over threshold falls
+  between seven and eight array units, and eight, the lowest code that the project keeps for headroom, is slow
+  there. Before the changes of DR23 to DR38 (the earlier datasheet's crossings table) it ended at code 1, then nine
+  units, with 74.8 ns; the op-amps' compensation since added about 4 ns at a given code (DR38). A finer step at the low end of the array, or a count target that
+  follows the passive corner, would serve; neither is built.
+- The same crossing gives an ENC of 1263 e- at code 1.
+- ss, 1.6 V, 0 C, low passives: the baseline holder's replica sink XMC has 13.7 mV over its Vdsat. It carries
+  about 0.5 nA in weak inversion, and its drain, the pseudo-resistor's gate, sits one low-threshold PMOS Vgs below
+  the filtered HG.
+- sf, 1.6 V, 0 C: the bias block's MN9 has 28.8 mV.
+
+The four crossings ran at once with the 30-seed mismatch run beside them, and the channel bench timed out after
+30 minutes at three of them; it was run again alone there. The mismatch run lost its first eight samples to the
+same time-out and was stopped (Mismatch below).
 
 Before the trim included Rf, the same crossings ended at code 0 or 15, with 64.43 ns at ss and low passives and an
 LG gain of 2.25 mV/fC at ff with high passives.
@@ -267,89 +467,72 @@ LG gain of 2.25 mV/fC at ff with high passives.
 Mismatch
 --------
 
-``make peaking-mismatch`` runs the channel bench over the 30 fixed mismatch seeds at tt (benches/mismatch.toml,
-with the extracted preamplifier). signoff sim judges each row on its worst sample, and benches/mismatch.tcl then
-prints the figures of every sample as a table. Every sample meets every row.
+``make peaking-mismatch`` runs the channel bench over the fixed mismatch seeds at tt (benches/mismatch.toml, with
+the extracted preamplifier). signoff sim judges each row on its worst sample, and benches/mismatch.tcl then
+prints the figures of every sample as a table. At commit ff4dcd2 a 30-seed run beside the crossings lost its
+first eight samples to signoff's 30-minute time-out and was stopped; a run of the first 10 seeds followed. Its
+samples 1 to 5 and 7 to 10 met every row of the channel bench (peaking 70.61 to 73.36 ns, HG 10.32 to 10.74 and
+LG 2.057 to 2.153 mV/fC, codes 5 and 6). Sample 6 did not run: the kit's mismatch draw gave the baseline holder's XMB,
+whose 16 fingers are 0.42 um wide, a negative Pclm, and BSIM4's parameter check stopped ngspice. Wider fingers
+for XMB would keep its draws inside the model's range; that is not built, and the sample stands in
+signoff/pending with the 30-seed run.
 
-The datasheet lists the smallest and largest of each figure from the last run, with the current logic.
+Headroom
+--------
 
-The spread of 6.2 ns comes mostly from the code step: samples at code 7 sit near 73 ns and samples at code 5 near
-68 ns, because the count at the boundary between two codes moves with the comparator's and the baseline's offsets.
-
-Preamplifier headroom
----------------------
-
-Margin of Vds over Vdsat (V) of the devices in the signal path, from a scratch operating-point deck (not
-committed) with the preamplifier loop closed and loaded by the shaper, on the schematic with the feedback network
-as it was before the trim reached Rf. The input node sits at 0.97 V at ss_cold.
+The margin bench (benches/margin.sp with benches/margin.tcl) takes the operating point of the front end at code 6
+with every loop closed, the comparator sampling and the injection idle. It lists the devices named in the deck for
+each block (every device of the op-amps and of the bias block, the comparator's amplifier while it follows HG, the
+baseline holder's integrator with its replica source and sink, and the calibration source's source and dump
+cascode) and every device of the extracted preamplifier that carries more than 1 uA (97 devices), and prints the
+smallest Vds over Vdsat of each block and of all. Figures in mV from
+``signoff sim`` at commit 19055f5; the project row is at least 50 mV at every corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Device
-     - ss_cold
-     - ss, low passives
-     - ff, 1.6 V
-     - ff, high passives
-     - tt, 70 C
+   * - Block
      - tt
+     - ss_cold
      - ff_hot
-   * - XM1 input
-     - 0.917
-     - 0.966
-     - 0.850
-     - 1.188
-     - 1.057
-     - 1.087
-     - 1.242
-   * - XM2 folding sink
-     - 0.175
-     - 0.125
-     - 0.124
-     - 0.185
-     - 0.115
-     - 0.159
-     - 0.131
-   * - XM3 folding cascode
-     - 0.173
-     - 0.219
-     - 0.395
-     - 0.732
-     - 0.510
-     - 0.474
-     - 0.783
-   * - XM5 mirror output
-     - 0.166
-     - 0.110
-     - 0.114
-     - 0.197
-     - 0.120
-     - 0.154
-     - 0.135
-   * - XM6 PMOS cascode
-     - 0.204
-     - 0.275
-     - 0.259
-     - 0.589
-     - 0.457
-     - 0.438
-     - 0.683
-   * - XM7 gain-node cascode
-     - 0.298
-     - 0.330
-     - 0.172
-     - 0.107
-     - 0.183
-     - 0.228
-     - 0.128
-   * - XM9 output
-     - 0.680
-     - 0.692
-     - 0.954
-     - 1.362
-     - 1.073
-     - 1.020
-     - 1.385
+   * - preamp
+     - 154.8
+     - 155.2
+     - 117.5
+   * - shaper op-amp
+     - 332.9
+     - 132.1
+     - 327.6
+   * - gain op-amp
+     - 295.9
+     - 317.6
+     - 106.5
+   * - vref buffer
+     - 296.1
+     - 317.3
+     - 106.9
+   * - comparator
+     - 292.4
+     - 188.0
+     - 139.0
+   * - baseline holder
+     - 233.7
+     - 113.8
+     - 117.6
+   * - bias
+     - 102.7
+     - 53.6
+     - 73.8
+   * - calinj
+     - 123.5
+     - 96.1
+     - 147.2
+   * - smallest
+     - 102.7
+     - 53.6
+     - 73.8
+
+The crossings run the same bench, with the sf and fs corners at 1.6 V and 0 C added for it (Crossings below).
 
 Attempts on the ENC row
 -----------------------
@@ -380,21 +563,24 @@ for 70 ns.
 Run time
 --------
 
-CPU time of each bench at tt, from ``signoff sim`` with one ngspice thread, as measured on the first schematic
-channel: channel 226 s, linearity 329 s, noise 111 s (two decks), powerup 162 s, preamp_loop 1.6 s, shaper_loop
-3.0 s, gain_loop 3.4 s, blh_loop 3.6 s. These were not measured again bench by bench after the preamplifier was
-drawn and the powerup bench gained its two calibrations. The baseline bench runs 30 mismatch samples of a 300 ns
-transient. The powerup bench keeps the clock static with reset held until 100 ns before the first release and
-bounds its step to 100 ns, as DR7 asks, and the baseline bench holds reset throughout.
+Wall time of each bench in the ``.ci/run`` of commit 19055f5 on a fresh clone with an empty HOME, from its run
+folders' file times, with signoff running eight benches at a time on 8 cores (one ngspice thread each): channel
+1008 to 1126 s a corner, linearity 703 to 809 s, powerup 562 to 643 s, noise 218 to 235 s, supply 218 to 226 s,
+flow 106 s on two threads, model 53 to 58 s, logic 43 s, each loop bench 7 to 11 s, and each of the baseline
+bench's 30 samples about 7 s. The noise and supply benches each spent about 205 s of that in the same calibration
+run. Alone at tt with ``signoff sim`` the channel bench took about 840 to 900 s.
 
-The whole of ``.ci/run`` on a fresh clone of commit 633a038 with an empty HOME took 24 min 49 s on 8 cores, with
-the preamplifier's layout, the model, the logic bench and the flow built from source. In signoff/laishape.toml the
-rows took 826 s and the three planted faults 644 s, most of it the calibration-source fault, which reruns the
-channel bench at each corner. Both configurations ended SIGNOFF PASS, and signoff/pending was empty. The model
-bench takes about 47 s of CPU per corner, the logic bench 42 s, and the flow about 100 s on two threads, each
-measured alone at tt with ``signoff sim``. CPU time was not measured for the whole run. A second ``.ci/run`` on a
-fresh clone of commit 80139c1, after the deck helpers were shared, took 25 min 10 s, gave the same figures, and
-again ended SIGNOFF PASS for both configurations.
+That run took 23 min 42 s and 157.5 core-minutes (156.0 user and 1.5 system, from ``time``), and exited 0. It was
+over the budget of 150 core-minutes, so the supply decks moved into the noise bench, which runs one calibration for
+both. The ``.ci/run`` of commit ff4dcd2, on a fresh clone beside the project (so that ../shared/lock was
+read) with an empty HOME, took 22 min 30 s and 137.9 core-minutes (136.7 user and 1.3 system) and exited 0: the
+channel's configuration ended SIGNOFF OPEN (38 of 42 rows, the four open ones the vss and vin_ref supply rows in
+signoff/pending, and 3 of 3 faults) in 1202 s of rows and 125 s of faults, and the preamplifier's SIGNOFF PASS. The
+run of 19055f5 was on a clone in /tmp, where ../shared/lock does not exist, so its lock check read N/A.
+
+The baseline bench runs 30 mismatch samples of a 300 ns transient. The powerup bench keeps the clock static with
+reset held until 100 ns before the first release and bounds its step to 100 ns, as DR7 asks, and the baseline
+bench holds reset throughout.
 
 Real-number model
 -----------------
@@ -464,7 +650,7 @@ each point is weighted by the inverse of its magnitude.
      - Fit
    * - preamp_rf_N, preamp_cf_N, preamp_rise_N
      - benches/model_preamp.spice: AC current into the input beside the 5 pF detector, each code, the output loaded by
-       the shaper's input resistor into a held vref
+       the shaper at the same code
      - Re(1/Z) against 1 and w^2, Im(1/Z) against w, up to 5 MHz
    * - preamp_base, preamp_low, preamp_high
      - the same deck: operating point, then 8 uA out of and into the input
@@ -478,16 +664,17 @@ each point is weighted by the inverse of its magnitude.
      - Re(1/H) against 1 and w^2, Im(1/H) against w, up to 5 MHz
    * - gain_dc, gain_zero, gain_pole, gain_pole2
      - the same deck, HG over LG at code 8
-     - H = b0 + b1 s - c1 s H - c2 s^2 H, up to 20 MHz
+     - H = b0 + b1 s - c1 s H - c2 s^2 H, up to 10 MHz, above which the op-amp's own roll-off at ff_hot no longer
+       looks like two real poles
    * - lg_base, lg_low, lg_high, hg_base, hg_low, hg_high
      - the same deck: operating point, then steps of -1.5 V and +1 V at the shaper input
      -
    * - blh_rate, blh_filter
-     - benches/model_blh.spice: AC at the sense input, the dc loop closed through a 1e9 s low-pass at a gain of
-       (1 + K) G
+     - benches/model_blh.spice: AC at the sense input, the holder driving the real shaper and gain stage at code 8
      - Im(1/H) of the integrator against w, Im of its output filter's inverse against w, up to 10 kHz
    * - blh_fall_limit, blh_rise_limit
-     - the same deck: integrator slope over the first microsecond of a 0.3 V step up and down
+     - the same deck: integrator slope from 10 to 20 us after a 0.3 V step up and down, after its input filter has
+       settled
      -
    * - comp_step_rise, comp_step_fall, comp_delay_rise, comp_delay_fall
      - benches/model_comparator.spice: sample falls at 200 ns, ramps of 0.2 mV/ns up and down give the trip points,
@@ -639,5 +826,5 @@ injection. With the wait, ``tclsh benches/logic.tcl`` (model, the committed para
      - 12 and 13 (count 29)
 
 The planted fault tests/faults/cal_ctrl_search_sign.patch turns the search's comparison round, so that a count
-above the target keeps the trial bit. Applied by hand to a copy of the current RTL, it raised the logic bench
+above the target keeps the trial bit. Applied to a copy of the current RTL, it raised the logic bench
 from 0 to 58 failures, with cal_fault at the end of every plain calibration.
