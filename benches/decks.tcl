@@ -82,4 +82,3 @@ proc pass_figures {log names what} {
         puts "$name = $value"
     }
 }
-

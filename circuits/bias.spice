@@ -57,7 +57,7 @@ XRS7 rs6 vss vss sky130_fd_pr__res_high_po W=1 L=29.5
 
 * threshold step above vss, 100 uA into 0.89 kohm, 89 mV, 18% of the calibration pulse
 * below the 0.1 V it was, so that the calibration's time over threshold falls at a shorter pulse: the op-amps'
-* compensation and the wiring estimates had moved the peaking time at the target count from 70 to about 75 ns
+* compensation and the wiring estimates had moved the peaking time at the target count from about 70 to 72 to 75 ns
 * a lower step makes the time over threshold follow the code more steeply, since the pulse's amplitude falls as it widens
 * the comparator's sampling capacitor takes its charge from here when sample falls
 * 0.89 kohm and 5 pF settle that kick in 5 ns, well before the calibration pulse reaches the threshold

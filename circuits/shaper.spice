@@ -5,7 +5,8 @@ XAMP vplus inn out vbn vbp vdda vss opamp
 * resistors from one 3.16 kohm unit
 * Ra, eight segments 27% longer than the unit (32.2 kohm), with Rsh below, for K = 0.89
 * Ra and Rsh are a Thevenin pair: 29.8 kohm from 0.925 of pre, the source impedance that 8 x 10.28 um gave for
-* K = 0.96, so omega0 and Q stay as they were while hg and lg fall 7.5%, away from the tops of their rows
+* K = 0.96, so omega0 and Q stay as they were while lg falls 7.5% (hg 3.6%, with the gain stage's 4% more),
+* away from the tops of their rows
 XRA1 in ra1 vss sky130_fd_pr__res_high_po W=1 L=11.21
 XRA2 ra1 ra2 vss sky130_fd_pr__res_high_po W=1 L=11.21
 XRA3 ra2 ra3 vss sky130_fd_pr__res_high_po W=1 L=11.21

@@ -318,6 +318,22 @@ Design failures
        units, and with eight fixed units code 1 is nine, 75.4 ns.
      - Seven fixed units and vthstep lowered from 100 to 89 mV (noise-bench codes with seven fixed units and
        vthstep 10%, 20% and 30% lower: ss_cold at code 1, 0 and 0).
+   * - benches
+     - The clean-clone CI run of 19055f5 took 157.5 core-minutes, over 150: the noise and supply benches ran the
+       same calibration, about 205 s a corner each.
+     - The supply decks run inside the noise bench after its ENC run (137.9 core-minutes at ff4dcd2).
+   * - benches
+     - Four crossings and eight mismatch samples at once on 8 cores: the channel bench passed signoff's 30-minute
+       time-out at three crossings and in eight samples.
+     - Those channel runs again alone, and a 10-seed mismatch run beside them with eight processes in all.
+   * - blh
+     - Mismatch sample 6 stops ngspice: the kit's draw gives XMB, 16 fingers of 0.42 um, a negative Pclm, which
+       BSIM4's parameter check treats as fatal.
+     - Not yet mended; wider fingers for XMB are the likely fix (signoff/pending).
+   * - channel
+     - At ff, 2.0 V, 70 C with high passives the calibration ends at code 1 with 77.1 ns: eight array units are
+       slow there, and seven would leave no code below.
+     - Not yet mended (Crossings below, signoff/pending).
 
 Supply rejection
 ----------------
