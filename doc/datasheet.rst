@@ -1,10 +1,10 @@
 laishape datasheet
 ==================
 
-laishape is one charge preamplifier and shaper channel with two outputs, HG at 10 mV/fC and LG at 2 mV/fC, which
-trims its shaping to a 70 ns peaking time after reset. The preamplifier is drawn and extracted (capacitance only),
-and the other blocks are simulated from their schematics with estimated wire loads. Each figure names the run
-that made it.
+laishape is one charge preamplifier and shaper channel with two outputs, HG at 10 mV/fC and LG at 2 mV/fC. After
+reset it trims its shaping so that HG peaks 70 ns after the charge. LG is taken ahead of the gain stage and its
+19 MHz roll-off, so it peaks earlier than HG. The preamplifier is drawn and extracted (capacitance only), and the other
+blocks are simulated from their schematics with estimated wire loads. Each figure names the run that made it.
 
 Ports
 -----
@@ -80,7 +80,7 @@ rows are unmet and stand in signoff/pending after three attempts (design notes, 
      - tt
      - ss_cold
      - ff_hot
-   * - Peaking time after calibration, ns (channel)
+   * - HG peaking time after calibration, ns (channel)
      - 64.4 to 75.6
      - 70.9
      - 72.1
@@ -250,7 +250,7 @@ rows are unmet and stand in signoff/pending after three attempts (design notes, 
      - 0.37
      - 0.97
      - 2.07
-   * - Model's own calibrated peaking time, ns (model)
+   * - Model's own calibrated HG peaking time, ns (model)
      - 64.4 to 75.6 (project)
      - 71.5
      - 72.5
@@ -336,16 +336,17 @@ fingers.
 Calibration
 -----------
 
-After rst_n rises, two clock cycles synchronise the reset, the code is set to 8, and cal_ctrl waits 48 cycles
-with sample high, so that a pulse cut short by a reset has died away. It then runs five trials of 80 cycles: four
+After rst_n rises, two clock cycles synchronise the reset, the code is set to 8, and cal_ctrl waits 48 cycles with
+sample high, so that a pulse cut short by a reset has died away. It then runs five trials of 80 cycles: four
 successive-approximation trials from code 8 and one check trial at the final code. In each trial the code is set,
-the comparator samples the HG baseline for 15 cycles, the sampling capacitor's bottom plate steps to vthstep
-(89 mV, about 18% of the calibration pulse), and calinj injects 5 uA for two cycles (50 fC). The synchronised
-comparator output is counted, and a count above 29 clears the trial bit. The check trial must count within 2 of
-29. A trial whose comparator is high before the injection, never rises or never falls, or a check trial out of
-tolerance, is repeated once in the whole calibration, and a second failure sets cal_fault. cal_done rises after
-2.25 us (2.65 us with the repeat), the code is held and the logic's clock is gated off. While rst_n is low the
-code is 15, and asserting rst_n at any time, during a search too, starts a new calibration.
+the comparator samples the HG baseline for 15 cycles, the sampling capacitor's bottom plate steps to vthstep (89 mV,
+about 18% of the calibration pulse), and calinj injects 5 uA for two cycles (50 fC). The synchronised comparator
+output is counted, and a count above 29 clears the trial bit. The check trial must count within 2 of 29. A trial
+whose comparator is high before the injection, never rises or never falls, or a check trial out of tolerance, is
+repeated once in the whole calibration, and a second failure sets cal_fault. cal_done rises after 2.25 us (2.65 us
+with the repeat), the code is held and the logic's clock is gated off, so the HG peaking time then moves with
+temperature and supply at that code until the next calibration. While rst_n is low the code is 15, and asserting
+rst_n at any time, during a search too, starts a new calibration.
 
 .. figure:: calibration.png
 
@@ -364,7 +365,7 @@ with R2, which is 12 plus code units of 28.8 kOhm, so Rf runs from 173 to 239 kO
 
 .. figure:: code_sweep.png
 
-   Peaking time at 30 fC against the code, front end at tt with the code held by its bits and no logic (run
+   HG peaking time at 30 fC against the code, front end at tt with the code held by its bits and no logic (run
    code_sweep). It runs from 54.4 ns at code 0 to 92.2 ns at code 15, in steps of 1.8 to 3.0 ns. The band is the
    specification's window of 64.4 to 75.6 ns around the 70 ns target. The calibration at tt picks code 5 (68.4 ns,
    as in the channel bench) rather than code 6 (71.0 ns), because it matches the time over threshold to its target
@@ -378,7 +379,7 @@ drawn, the arrays lost one fixed unit, so code c there and code c + 1 here have 
 
    * - Corner
      - Code
-     - Peaking time (ns)
+     - HG peaking time (ns)
    * - tt
      - 5
      - 70.9
@@ -504,7 +505,7 @@ commit 19055f5:
      - HG peak, transistors (mV)
      - hg_peak_error_pct
      - LG peak error (%)
-     - Peaking, model / transistors (ns)
+     - HG peaking, model / transistors (ns)
      - lg_recovery_pct
    * - tt
      - 5
@@ -587,7 +588,7 @@ most 0.65 mV, and no trim-switch junction is forward-biased.
 
    * - Crossing
      - Code
-     - Peaking (ns)
+     - HG peaking (ns)
      - HG, LG (mV/fC)
      - ENC (e-)
      - Phase margin, preamp / shaper / gain / baseline / buffer / follower (deg)
@@ -652,7 +653,7 @@ that sample is a failure of the run. The figures of the other nine samples, read
      - Smallest
      - Largest
      - Limit
-   * - Peaking time (ns)
+   * - HG peaking time (ns)
      - 70.61 (sample 9)
      - 73.36 (sample 7)
      - 64.4 to 75.6

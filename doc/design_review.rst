@@ -301,3 +301,9 @@ DR38 were found while those repairs were built.
        to vplus), which lowers K to 0.89 and keeps omega0 and Q. Peaking 70.9, 72.1 and 72.1 ns, LG 2.13, 2.07
        and 2.07 mV/fC at tt, ss_cold and ff_hot (codes 5, 1 and 13).
      - channel bench at every corner, ``make crossings``, ``make peaking-mismatch``.
+   * - DR39
+     - The documents gave both outputs a 70 ns peaking time, though LG peaks earlier, and did not say that a held
+       code leaves the peaking time to follow temperature.
+     - minor
+     - Peaking rows name HG, and Calibration states the held code's drift.
+     - datasheet and README.

@@ -2,10 +2,11 @@
 
 laishape is a self-calibrating charge preamplifier and shaper channel in SKY130 (sky130A) for a photon-counting
 X-ray readout chip. From a 5 pF detector it gives a high-gain output (HG) of 10 mV/fC and a low-gain output (LG) of
-2 mV/fC, and after reset it trims its own shaping to a 70 ns peaking time. One supply of 1.6 to 2.0 V serves the
-analog blocks and the logic over 0 to 70 C. The input device has a pad of its own, vin_ref, at the supply's level, to
-which the detector returns; the benches put a bond wire on every supply pin, and the channel carries its own
-decoupling block. The bench supplies a 10 uA reference current and a 200 MHz clock.
+2 mV/fC. After reset it trims its own shaping so that HG peaks 70 ns after the charge, while LG, taken ahead of the
+gain stage and its 19 MHz roll-off, peaks earlier. One supply of 1.6 to 2.0 V serves the analog blocks and the logic
+over 0 to 70 C. The input device has a pad of its own, vin_ref, at the supply's level, to which the detector
+returns; the benches put a bond wire on every supply pin, and the channel carries its own decoupling block. The
+bench supplies a 10 uA reference current and a 200 MHz clock.
 
 ```
  detector -+- in +----------+ pre +--------------+ lg +---------+ hg
@@ -42,7 +43,7 @@ crossings and the mismatch run included, and holds the plots that `make plots` d
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Peaking time after calibration (ns) | 64.4 to 75.6 | 70.9 | 72.1 | 72.1 | extracted preamplifier |
+| HG peaking time after calibration (ns) | 64.4 to 75.6 | 70.9 | 72.1 | 72.1 | extracted preamplifier |
 | Calibrated code | 1 to 14 | 5 | 1 | 13 | extracted preamplifier |
 | HG gain at 30 fC (mV/fC) | 8.8 to 11.2 | 10.63 | 10.01 | 10.49 | extracted preamplifier |
 | LG gain at 30 fC (mV/fC) | 1.76 to 2.24 | 2.13 | 2.07 | 2.07 | extracted preamplifier |
@@ -64,7 +65,7 @@ crossings and the mismatch run included, and holds the plots that `make plots` d
 | Supply step / sweep to HG, vin_ref (fC/mV), **unmet** | at most 0.1 | 1.14 / 1.40 | 1.19 / 1.44 | 1.08 / 1.32 | extracted preamplifier |
 | LG INL, 0 to 300 fC (%), stretch | at most 3 | 1.20 | 0.96 | 0.23 | extracted preamplifier |
 | Model HG peak at 30 fC against the transistors (%) | at most 5 | 0.37 | 0.97 | 2.07 | model and extracted preamplifier |
-| Model's own calibrated peaking time (ns) | 64.4 to 75.6 | 71.5 | 72.5 | 71.0 | model |
+| Model's own calibrated HG peaking time (ns) | 64.4 to 75.6 | 71.5 | 72.5 | 71.0 | model |
 | LG 1 us after 300 fC, of its peak (%), stretch | at most 1 | 0.002 | 0.001 | 0.003 | model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | model with cal_ctrl RTL |
 | cal_ctrl setup / hold slack, slow / fast Liberty, 5% derate (ns) | at least 0 | 0.42 / 0.10 | | | routed layout, sky130hd |
