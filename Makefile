@@ -4,7 +4,7 @@ LIMITS := signoff/laishape.limits.toml
 CORNER ?= tt
 PDK ?= sky130A
 
-.PHONY: all logic test test-logic test-measures test-setup channel peaking-mismatch crossings check-kit check-corner signoff clean
+.PHONY: all logic test test-logic test-measures test-setup channel peaking-mismatch crossings peaking-crossings check-kit check-corner signoff clean
 
 all: logic
 
@@ -84,6 +84,16 @@ crossings: check-kit logic layout
 	done; \
 	exit $$status
 
+# the channel bench at the crossings of supply and temperature that the corners and CI leave out, each transistor
+# corner with its own passives, four at a time, since eight at once pass signoff's time-out; CI does not run it
+COMMA := ,
+SPACE := $(subst ,, )
+PEAKING_CROSSINGS := tt_cold_1v6 tt_cold_2v0 tt_hot_1v6 tt_hot_2v0 ss_cold_2v0 ff_cold_1v6 ff_cold_2v0 ff_hot_1v6
+peaking-crossings: check-kit logic layout
+	@mkdir -p build/crossings
+	signoff sim benches/crossings.toml channel --corner $(subst $(SPACE),$(COMMA),$(PEAKING_CROSSINGS)) -j 4 --out build/crossings/peaking \
+	  | tee build/crossings/peaking.log
+
 # the stand-in bench reaches both ends of the array; the logic bench around the model runs under signoff
 test-logic: build/logic/cal_ctrl_tb.vvp
 	vvp -n $< | tee build/logic/cal_ctrl_tb.log
@@ -108,8 +118,21 @@ test-setup:
 	tclsh tests/setup.tcl
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+CORES := $(shell nproc)
+# on six cores or more the channel's configuration keeps all but two, and the others run beside it on those two,
+# one after another; its log is printed once it ends
 signoff: check-kit logic layout build/model/laishape_model.vvp
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build
+	@status=0; \
+	if [ $(CORES) -ge 6 ]; then \
+	  signoff run $(CONFIG) -j $$(( $(CORES) - 2 )) > build/signoff_channel.log 2>&1 & channel=$$!; \
+	  for config in $(SIDE_CONFIGS); do signoff run $$config -j 2 || status=1; done; \
+	  wait $$channel || status=1; cat build/signoff_channel.log; \
+	else \
+	  for config in $(CONFIGS); do signoff run $$config -j $(CORES) || status=1; done; \
+	fi; \
+	exit $$status
 
 test: test-setup test-logic test-measures signoff
 

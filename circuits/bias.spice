@@ -55,15 +55,15 @@ XRS5 rs4 rs5 vss sky130_fd_pr__res_high_po W=1 L=29.5
 XRS6 rs5 rs6 vss sky130_fd_pr__res_high_po W=1 L=29.5
 XRS7 rs6 vss vss sky130_fd_pr__res_high_po W=1 L=29.5
 
-* threshold step above vss, 100 uA into 0.89 kohm, 89 mV, 18% of the calibration pulse
-* below the 0.1 V it was, so that the calibration's time over threshold falls at a shorter pulse: the op-amps'
-* compensation and the wiring estimates had moved the peaking time at the target count from about 70 to 72 to 75 ns
-* a lower step makes the time over threshold follow the code more steeply, since the pulse's amplitude falls as it widens
+* threshold step above vss, 100 uA into 0.71 kohm, 71 mV, about 14% of the calibration pulse
+* a lower step lengthens the time over threshold most for the widest pulses, those of the slow corners with high
+* passives, so that with the target count at 30 they calibrate about as short as the fast corners and keep room for
+* the 4 ns that the peak gains from 0 to 70 C, where the amplifiers' lower bandwidth delays the peak but not the tail
 * the comparator's sampling capacitor takes its charge from here when sample falls
-* 0.89 kohm and 5 pF settle that kick in 5 ns, well before the calibration pulse reaches the threshold
+* 0.71 kohm and 5 pF settle that kick in 4 ns, well before the calibration pulse reaches the threshold
 XMP10 vthstep vbpc tsrc vdda sky130_fd_pr__pfet_01v8 W=160 L=0.5 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8
 XMP9 tsrc vbp vdda vdda sky130_fd_pr__pfet_01v8 W=160 L=1 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8
-XRT1 vthstep vss vss sky130_fd_pr__res_high_po W=2.85 L=6.59
+XRT1 vthstep vss vss sky130_fd_pr__res_high_po W=2.85 L=4.95
 XCT1 vthstep vss sky130_fd_pr__cap_mim_m3_1 W=35 L=35
 XCT2 vthstep vss sky130_fd_pr__cap_mim_m3_1 W=35 L=35
 

@@ -1,8 +1,8 @@
 .subckt capdac top bot rest code0 code1 code2 code3 codeb0 codeb1 codeb2 codeb3 vss
 
-* fixed part, seven units
-* seven rather than eight, so that ss_cold with high passives, whose calibration wants the array at eight units,
-* lands on code 1 and keeps a step of headroom below it
+* fixed part, six units
+* six rather than seven, so that slow transistors with high passives calibrate to seven units at code 1, at 0 C
+* and at 70 C alike, with a step of headroom below it; eight units peak near 76 ns there at 70 C
 * the whole array is one 46.8 fF unit, so the fixed part and the steps keep their ratio over the capacitor corner
 XF1 top bot sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
 XF2 top bot sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
@@ -10,7 +10,6 @@ XF3 top bot sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
 XF4 top bot sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
 XF5 top bot sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
 XF6 top bot sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
-XF7 top bot sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69
 
 * binary weights
 XC1 top b0 sky130_fd_pr__cap_mim_m3_1 W=4.69 L=4.69

@@ -34,7 +34,7 @@ XCF4 vrefq vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 
 * divider, 4.5:1 from four segments 13% longer than the 5.3 kohm unit at the bottom
 * the dc gain of 5.52 gives a pulse gain of 5.2 after the 19 MHz roll-off below, so that hg is about five times lg
-* with the shaper's K = 0.89 setting lg
+* with the shaper's K = 0.85 setting lg
 XR1 fb d1 vss sky130_fd_pr__res_high_po W=1 L=17.06
 XR2 d1 d2 vss sky130_fd_pr__res_high_po W=1 L=17.06
 XR3 d2 d3 vss sky130_fd_pr__res_high_po W=1 L=17.06

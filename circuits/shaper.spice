@@ -3,24 +3,24 @@
 XAMP vplus inn out vbn vbp vdda vss opamp
 
 * resistors from one 3.16 kohm unit
-* Ra, eight segments 27% longer than the unit (32.2 kohm), with Rsh below, for K = 0.89
-* Ra and Rsh are a Thevenin pair: 29.8 kohm from 0.925 of pre, the source impedance that 8 x 10.28 um gave for
-* K = 0.96, so omega0 and Q stay as they were while lg falls 7.5% (hg 3.6%, with the gain stage's 4% more),
-* away from the tops of their rows
-XRA1 in ra1 vss sky130_fd_pr__res_high_po W=1 L=11.21
-XRA2 ra1 ra2 vss sky130_fd_pr__res_high_po W=1 L=11.21
-XRA3 ra2 ra3 vss sky130_fd_pr__res_high_po W=1 L=11.21
-XRA4 ra3 ra4 vss sky130_fd_pr__res_high_po W=1 L=11.21
-XRA5 ra4 ra5 vss sky130_fd_pr__res_high_po W=1 L=11.21
-XRA6 ra5 ra6 vss sky130_fd_pr__res_high_po W=1 L=11.21
-XRA7 ra6 ra7 vss sky130_fd_pr__res_high_po W=1 L=11.21
-XRA8 ra7 a vss sky130_fd_pr__res_high_po W=1 L=11.21
-* Rsh, 399 kohm from a to vplus, narrow segments for area; its noise current is 7.5% of Ra's in power
+* Ra, eight segments a third longer than the unit (33.6 kohm), with Rsh below, for K = 0.85
+* Ra and Rsh are a Thevenin pair: 29.8 kohm from 0.888 of pre, the source impedance that 8 x 10.28 um gave for
+* K = 0.96, so omega0 and Q stay as they were while the gains sit near the middle of their rows at the shorter
+* calibrated peaking time of the fast corners
+XRA1 in ra1 vss sky130_fd_pr__res_high_po W=1 L=11.73
+XRA2 ra1 ra2 vss sky130_fd_pr__res_high_po W=1 L=11.73
+XRA3 ra2 ra3 vss sky130_fd_pr__res_high_po W=1 L=11.73
+XRA4 ra3 ra4 vss sky130_fd_pr__res_high_po W=1 L=11.73
+XRA5 ra4 ra5 vss sky130_fd_pr__res_high_po W=1 L=11.73
+XRA6 ra5 ra6 vss sky130_fd_pr__res_high_po W=1 L=11.73
+XRA7 ra6 ra7 vss sky130_fd_pr__res_high_po W=1 L=11.73
+XRA8 ra7 a vss sky130_fd_pr__res_high_po W=1 L=11.73
+* Rsh, 266 kohm from a to vplus, narrow segments for area; its noise current is 13% of Ra's in power
 * it returns to vplus, the amplifier's reference, so the dc level at a is unchanged
-XRSH1 a rsh1 vss sky130_fd_pr__res_high_po W=0.35 L=99.2
-XRSH2 rsh1 rsh2 vss sky130_fd_pr__res_high_po W=0.35 L=99.2
-XRSH3 rsh2 rsh3 vss sky130_fd_pr__res_high_po W=0.35 L=99.2
-XRSH4 rsh3 vplus vss sky130_fd_pr__res_high_po W=0.35 L=99.2
+XRSH1 a rsh1 vss sky130_fd_pr__res_high_po W=0.35 L=65.75
+XRSH2 rsh1 rsh2 vss sky130_fd_pr__res_high_po W=0.35 L=65.75
+XRSH3 rsh2 rsh3 vss sky130_fd_pr__res_high_po W=0.35 L=65.75
+XRSH4 rsh3 vplus vss sky130_fd_pr__res_high_po W=0.35 L=65.75
 * Rb, four units for Rb = 4/9 Rc
 XRB1 a rb1 vss sky130_fd_pr__res_high_po W=1 L=8.65
 XRB2 rb1 rb2 vss sky130_fd_pr__res_high_po W=1 L=8.65

@@ -331,9 +331,23 @@ Design failures
        BSIM4's parameter check treats as fatal.
      - Not yet mended; wider fingers for XMB are the likely fix (signoff/pending).
    * - channel
-     - At ff, 2.0 V, 70 C with high passives the calibration ends at code 1 with 77.1 ns: eight array units are
-       slow there, and seven would leave no code below.
-     - Not yet mended (Crossings below, signoff/pending).
+     - At ff, 2.0 V, 70 C with high passives the calibration ended at code 1 with 77.1 ns, and at ss, 1.6 V, 70 C
+       with high passives at code 1 with 76.5 ns: at a held code the peak moves about 5.8% later from 0 to 70 C
+       while the time over threshold stays, and eight array units are slow there.
+     - Six fixed units, vthstep 71 mV and a target count of 30, with K lowered to 0.85 (the next two rows, and
+       Peaking-time budget below).
+   * - capdac, bias
+     - Six fixed units, vthstep 75 mV and a target of 30 alone raised HG to 11.23 and LG to 2.242 mV/fC at ff_hot,
+       which now calibrates to a shorter pulse with Rf one unit longer for each array setting.
+     - The shaper's Thevenin pair from 0.925 to 0.888 of pre, K from 0.89 to 0.85 (doc/attempts/peaking_hot_1.rst).
+   * - bias
+     - With vthstep at 75 mV the logic bench failed at ff_hot: the model's count is 31 at code 12 and 30 at
+       code 13, so the search cleared code 12 and ended on 11, two steps from the code that counts the target.
+     - vthstep 71 mV, where the counts there rise with the code (doc/attempts/peaking_hot_2.rst).
+   * - benches
+     - Seven or eight channel benches at once on 8 cores: some passed signoff's 30-minute time-out at the fast
+       corners.
+     - At most six at once, and four in ``make peaking-crossings``.
 
 Supply rejection
 ----------------

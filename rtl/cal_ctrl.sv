@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module cal_ctrl #(
-  parameter int TARGET = 29,
+  parameter int TARGET = 30,
   parameter int TOLERANCE = 2
 ) (
   input  logic       clk,

@@ -4,7 +4,6 @@ module logic_tb;
 
   localparam real PERIOD = 5.0;
   localparam real DONE_LIMIT_NS = 3000.0;
-  localparam int  TARGET = 29;
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -94,8 +93,8 @@ module logic_tb;
 
     best_error = 1000;
     for (int trial_code = 0; trial_code < 16; trial_code++)
-      if (abs_difference(sweep_count[trial_code], TARGET) < best_error)
-        best_error = abs_difference(sweep_count[trial_code], TARGET);
+      if (abs_difference(sweep_count[trial_code], dut.control.TARGET) < best_error)
+        best_error = abs_difference(sweep_count[trial_code], dut.control.TARGET);
     sweep_text = "";
     foreach (sweep_count[trial_code]) sweep_text = {sweep_text, $sformatf(" %0d", sweep_count[trial_code])};
     $display("%s: cycles over threshold by code%s", corner, sweep_text);
@@ -109,7 +108,7 @@ module logic_tb;
   // every code as near the target as the best one, and the codes beside them
   function automatic bit near_best(input logic [3:0] got);
     for (int trial_code = 0; trial_code < 16; trial_code++)
-      if (abs_difference(sweep_count[trial_code], TARGET) == best_error
+      if (abs_difference(sweep_count[trial_code], dut.control.TARGET) == best_error
           && abs_difference(trial_code, got) <= 1)
         return 1'b1;
     return 1'b0;
@@ -122,7 +121,7 @@ module logic_tb;
     count = 0;
     for (int trial_index = 3; trial_index >= 0; trial_index--) begin
       trial_code = 4'b1000 >> trial_index;
-      if (sweep_count[trial_code] <= TARGET) begin
+      if (sweep_count[trial_code] <= dut.control.TARGET) begin
         trial = trial_index;
         count = sweep_count[trial_code];
       end
@@ -274,7 +273,7 @@ module logic_tb;
     first_kept_trial(stretched_trial, stretched_count);
     check("a trial keeps its bit, so a decision can be turned", stretched_trial >= 0 && stretched_count >= 10);
     if (stretched_trial >= 0 && stretched_count >= 10) begin
-      hit_run("hit turning a decision", stretched_trial, 1'b0, 180.0, 5.0 * (TARGET - stretched_count + 4), done_ns);
+      hit_run("hit turning a decision", stretched_trial, 1'b0, 180.0, 5.0 * (dut.control.TARGET - stretched_count + 4), done_ns);
       check("hit turning a decision: no wrong code without cal_fault", cal_fault === 1'b1 || near_best(code));
       check("hit turning a decision: at most one repeat", trials <= 6);
     end
