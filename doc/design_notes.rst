@@ -24,13 +24,13 @@ Trim
    with R2 (twelve fixed units and binary segments of 1, 2, 4 and 8 units, each shorted by a transmission gate
    while its bit is low), so RfCf moves by about 0.3 of the shaper's relative step. Trimming the shaper alone let the
    preamplifier's tail set the time over threshold, and trimming the whole shaping by one factor left the gain
-   following Cf, which moves by 13% with the capacitor corner (see the attempts below). Each array is 7 fixed and
-   15 switched units of one 46.8 fF capacitor, 0.54 to 1.69 of the capacitance at code 6. Cf and the injection
+   following Cf, which moves by 13% with the capacitor corner (see the attempts below). Each array is 6 fixed and
+   15 switched units of one 46.8 fF capacitor, 0.5 to 1.75 of the capacitance at code 6. Cf and the injection
    capacitor are 5 and 4 units of one 49 fF capacitor, so the drawn injection capacitor is about 207 fF at tt (218
    fF with the inj net's wiring). The benches measure it at each corner and step it by 30 fC over its value. The
    switches are lvt transmission gates with their wells on vdda and their bodies on vss, 8, 4, 2 and 1 um wide from
    bit 0 to bit 3 so that each on-resistance scales with its segment, each with a full-size dummy driven in
-   antiphase on its far side. The target count is 29. Reset holds code 15, so that no open unit can
+   antiphase on its far side. The target count is 30. Reset holds code 15, so that no open unit can
    charge up before the search.
 
 Shaper
@@ -64,7 +64,7 @@ Baseline holder
    clamp (DR26). The filter costs the holder its rate behaviour (DR36).
 
 Bias
-   vthstep is an 89 mV step above vss, 18% of the calibration pulse, from 100 uA into 0.89 kOhm with 5 pF. The NMOS
+   vthstep is a 71 mV step above vss, 14% of the calibration pulse, from 100 uA into 0.71 kOhm with 5 pF. The NMOS
    units inside the block are W=40 L=10 (the same W/L as the blocks' W=4 L=1 unit), because their 1/f noise
    reached HG through vref and the baseline holder. No other block uses vbn or vbnc. The vbpc diode is 1/8 of a
    unit, the vref string's PMOS pair is low-threshold, and the PMOS reference's sink takes its cascode gate from a
@@ -75,10 +75,13 @@ Decoupling
    none on vin_ref, where it would hand vss's signal currents to the input device's source.
 
 Calibration
-   The threshold is 20% of the calibration pulse, not 40%. At 40% the pulse's amplitude, which falls as the shaper
-   slows, nearly cancelled the widening of the pulse, and the count moved one cycle for two codes. The target
-   count of 29 was placed from channel runs at each corner with the drawn Cf. Reset holds the arrays at code 15
-   with sample low. The search sets code 8 on its first cycle and then waits 48 cycles with sample high before
+   The threshold is 71 mV, about 14% of the calibration pulse at tt, not 40%. At 40% the pulse's amplitude, which
+   falls as the shaper slows, nearly cancelled the widening of the pulse, and the count moved one cycle for two
+   codes. The threshold follows the resistor corner, which offsets the wider pulse of the high-passive corners
+   for its peaking time. The target count of 30 and the threshold were placed from channel runs at the twelve
+   crossings of supply, temperature and transistor corner with its own passives (doc/attempts/peaking_hot_1.rst
+   to peaking_hot_3.rst, and Peaking-time budget below). Reset holds the arrays at code 15 with sample low.
+   The search sets code 8 on its first cycle and then waits 48 cycles with sample high before
    its first trial, so that the tail of a pulse cut short by a reset has died away (DR19). A calibration takes
    2.25 us, or 2.65 us with the repeat.
 
@@ -139,7 +142,7 @@ Design failures
      - The sampling capacitor's bottom plate dumped 200 fC into vref (0.3 pF of its own) at each sample edge, a
        160 mV spike that reached the shaper through the array and the baseline holder (baseline shift 48 mV over
        the calibration).
-     - The bottom plate steps between vss and a 1 kOhm (now 0.89 kOhm), 5 pF vthstep.
+     - The bottom plate steps between vss and a 1 kOhm (now 0.71 kOhm), 5 pF vthstep.
    * - comparator
      - Offset sigma of 8.5 mV.
      - Offset storage on the sampling capacitor, sigma 0.43 mV.
@@ -348,6 +351,14 @@ Design failures
      - Seven or eight channel benches at once on 8 cores: some passed signoff's 30-minute time-out at the fast
        corners.
      - At most six at once, and four in ``make peaking-crossings``.
+   * - channel
+     - After the peaking repair, ff, 2.0 V, 70 C with high passives calibrates to code 0, six array units, below
+       the project's 1 to 14, and its ENC is 1344 e-: the count at seven units is above the target there.
+     - Not yet mended (Crossings below, signoff/pending).
+   * - benches
+     - With signoff/slow_hot.toml beside the channel's configuration, the ``.ci/run`` of commit 076ecd5 took 35
+       min 41 s and 214.6 core-minutes, over CI's 30-minute aim and the architecture's 200 core-minutes.
+     - Not yet mended (Run time below, signoff/pending).
 
 Supply rejection
 ----------------
@@ -358,8 +369,8 @@ at the code found, first for the ENC and then for the supply pins, with the logi
 It measures the HG gain for a 30 fC detector charge, steps each supply pin in turn by 1 mV with 1 ns edges against
 the bench ground, and sweeps each pin from 10 kHz to 100 MHz. HG is read against the chip's vss under its load, and
 each excursion or transfer is divided by the gain, so every figure is the charge at the input that would move HG as
-much. Figures from ``signoff sim`` at commit 19055f5 (its former supply bench, the same decks) with the extracted
-preamplifier, in fC/mV, step and sweep:
+much. Figures from the noise bench in the ``.ci/run`` of commit 076ecd5 with the extracted preamplifier, in
+fC/mV, step and sweep:
 
 .. list-table::
    :header-rows: 1
@@ -370,24 +381,24 @@ preamplifier, in fC/mV, step and sweep:
      - ff_hot
      - Goal
    * - vdda
-     - 0.038, 0.052
-     - 0.028, 0.034
-     - 0.050, 0.072
+     - 0.037, 0.052
+     - 0.027, 0.034
+     - 0.051, 0.073
      - 0.1
    * - vddd
      - 0.002, 0.004
      - 0.003, 0.004
-     - 0.002, 0.002
+     - 0.002, 0.003
      - 0.1
    * - vss
-     - 0.90, 1.05
-     - 0.93, 1.07
-     - 0.85, 1.00
+     - 0.89, 1.05
+     - 0.92, 1.06
+     - 0.84, 0.99
      - 0.1 (unmet)
    * - vin_ref
-     - 1.14, 1.40
-     - 1.19, 1.44
-     - 1.08, 1.32
+     - 1.13, 1.40
+     - 1.18, 1.43
+     - 1.06, 1.32
      - 0.1 (unmet)
 
 Before the vin_ref pin, a 1 mV step on vdda gave about 6 fC. With the pin alone, vdda still gave 0.15 to 0.28
@@ -444,12 +455,19 @@ calibration carries the terms below. Each is given as a share of 70 ns, against 
      - Size
      - Source
    * - Code step
-     - 5.3% at ss_cold, 3.5% at tt, 2.1% at ff_hot
-     - Half a step of (7 + code), about 0.85 of it in peaking time, at the codes the corners land on (1, 5, 13).
+     - 6.1% at ss, 3.9% at tt, 2.4% at ff
+     - Half a step of (6 + code), about 0.85 of it in peaking time, at the codes the corners land on (1, 5 and 11
+       to 13). The search keeps the largest code whose count does not exceed the target, so the calibrated
+       peaking time lies up to one step below the time at which the count would meet the target.
    * - Count step
      - 2.4%
-     - Half of 5 ns of time over threshold, which moves the peaking time 0.68 times as much. The search keeps the
-       code whose count crosses the target, so the larger of this and the code step applies.
+     - Half of 5 ns of time over threshold, which moves the peaking time 0.68 times as much. At the low end of the
+       array one code moves the count by about one, so the larger of this and the code step applies.
+   * - Temperature
+     - 6% from 0 to 70 C
+     - At a held code the peak moves later as the amplifiers lose bandwidth when hot, while the tail shortens and
+       the count stays within 1 ns. The count does not see it, so the target is placed for the hot end to stay
+       inside the row with the cold end a step lower (doc/attempts/peaking_hot_1.rst).
    * - Switch kick
      - about 1%
      - All four Rf switches and the arrays switching at once moved HG by 10 mV (about 1 fC). A search step
@@ -459,37 +477,50 @@ calibration carries the terms below. Each is given as a share of 70 ns, against 
      - The comparator samples the settled baseline in every trial and stores its own offset (sigma 0.43 mV). The
        baseline moves under 1 mV over the calibration, at 0.25 ns of peaking per mV.
    * - Shape and threshold
-     - about 1.5%
-     - The share of Rf in the trim was chosen so that the pulse shape and the threshold's resistor corner cancel
-       over the corners. The threshold is 89 mV, lowered from 0.1 V so that the target count falls at 70 to 72
-       ns again after the op-amps' compensation grew (design failures).
+     - about 2%
+     - The high-passive corners' pulses are wider for their peaking time (their longer RfCf). vthstep follows the
+       resistor corner, which offsets most of it, and at 71 mV a lower threshold lengthens the count most for the
+       widest pulses. The share of Rf in the trim keeps the count following the peaking time from code to code.
 
-The linear sum at ss_cold is 8.3%, above the row's 8%; the terms do not all reach their worst together. The
-channel bench at commit 19055f5 gives 70.9, 72.1 and 72.1 ns at tt, ss_cold and ff_hot (codes 5, 1 and 13), within
-3.0% of 70 ns.
+The terms do not reach their worst together: the slow corners land on the largest step but a step below their
+target, and temperature moves every corner the same way. The channel bench at the twelve crossings of 1.6 and 2.0
+V, 0 and 70 C and each transistor corner with its own passives gives 67.1 to 73.1 ns (``make peaking-crossings``
+on the tree of commit 076ecd5 and the ``.ci/run`` of that commit), within 4.5% of 70 ns (Crossings below).
 
 Crossings
 ---------
 
-``make crossings`` runs the loop benches, the margin bench, the noise bench and the channel bench at the crossings
-of transistors, supply and passives, from benches/crossings.toml, which adds them as corners to
-signoff/laishape.toml, and the margin and loop benches at sf and fs, 1.6 V and 0 C. The datasheet lists the figures
-of its commands at commit ff4dcd2. Four figures miss there, each in signoff/pending:
+``make peaking-crossings`` runs the channel bench at the eight crossings of 1.6 and 2.0 V, 0 and 70 C and each
+transistor corner with its own passives that CI does not run; CI runs the other four. On the tree of commit
+076ecd5 they calibrate to codes 5 at tt, 1 at ss and 11 to 13 at ff, and HG peaks 67.1 to 73.1 ns after the
+charge, the longest at ss, 1.6 V, 70 C and the tt crossings 67.1 ns cold and 70.8 to 71.2 ns hot at the same code.
+HG is 9.92 to 10.75 and LG 2.01 to 2.15 mV/fC, and every other row of the channel bench is met. The datasheet
+lists each crossing.
 
-- ff, 2.0 V, 70 C, high passives: the calibration ends at code 1 with 77.1 ns. Its time over threshold falls
-  between seven and eight array units, and eight, the lowest code that the project keeps for headroom, is slow
-  there. Before the changes of DR23 to DR38 (the earlier datasheet's crossings table) it ended at code 1, then nine
-  units, with 74.8 ns; the op-amps' compensation since added about 4 ns at a given code (DR38). A finer step at the low end of the array, or a count target that
-  follows the passive corner, would serve; neither is built.
-- The same crossing gives an ENC of 1263 e- at code 1.
+At ff, 2.0 V, 70 C with high passives the channel and noise benches (``signoff sim benches/crossings.toml channel
+noise --corner ff_hot_high``, same tree) calibrate to code 0, six array units, with 69.6 ns. Code 0 is outside the
+project's 1 to 14, so the array has no code left below it there, and the ENC at that code is 1344 e-, against 1263
+e- at code 1 before the peaking repair. The repair shortened the calibrated shaping at every corner (ss_cold from
+eight array units to seven, tt from twelve to eleven, ff_hot from twenty to seventeen), and at this crossing from
+eight units to six, the array's floor: its search found the count at seven units above the target. Both stand in
+signoff/pending; a target that follows the passive corner or a finer low end of the array would serve, and
+neither is built.
+
+``make crossings`` runs the loop benches, the margin bench, the noise bench and the channel bench at four
+crossings of transistors, supply and passives, from benches/crossings.toml, which adds them as corners to
+signoff/laishape.toml, and the margin and loop benches at sf and fs, 1.6 V and 0 C. It was last run at commit
+ff4dcd2, on the design before the peaking repair, and not since; the datasheet lists its figures as of that design.
+Two of its misses stand in signoff/pending as figures of that design:
+
 - ss, 1.6 V, 0 C, low passives: the baseline holder's replica sink XMC has 13.7 mV over its Vdsat. It carries
   about 0.5 nA in weak inversion, and its drain, the pseudo-resistor's gate, sits one low-threshold PMOS Vgs below
   the filtered HG.
 - sf, 1.6 V, 0 C: the bias block's MN9 has 28.8 mV.
 
-The four crossings ran at once with the 30-seed mismatch run beside them, and the channel bench timed out after
-30 minutes at three of them; it was run again alone there. The mismatch run lost its first eight samples to the
-same time-out and was stopped (Mismatch below).
+At that commit the peaking time at ff, 2.0 V, 70 C with high passives was 77.1 ns at code 1 and the ENC 1263 e-;
+the runs above supersede both. The four crossings ran at once with the 30-seed mismatch run beside them, and the
+channel bench timed out after 30 minutes at three of them; it was run again alone there. The mismatch run lost its
+first eight samples to the same time-out and was stopped (Mismatch below).
 
 Before the trim included Rf, the same crossings ended at code 0 or 15, with 64.43 ns at ss and low passives and an
 LG gain of 2.25 mV/fC at ff with high passives.
@@ -499,7 +530,8 @@ Mismatch
 
 ``make peaking-mismatch`` runs the channel bench over the fixed mismatch seeds at tt (benches/mismatch.toml, with
 the extracted preamplifier). signoff sim judges each row on its worst sample, and benches/mismatch.tcl then
-prints the figures of every sample as a table. At commit ff4dcd2 a 30-seed run beside the crossings lost its
+prints the figures of every sample as a table. It was last run at commit ff4dcd2, on the design before the
+peaking repair, and not since. At that commit a 30-seed run beside the crossings lost its
 first eight samples to signoff's 30-minute time-out and was stopped; a run of the first 10 seeds followed. Its
 samples 1 to 5 and 7 to 10 met every row of the channel bench (peaking 70.61 to 73.36 ns, HG 10.32 to 10.74 and
 LG 2.057 to 2.153 mV/fC, codes 5 and 6). Sample 6 did not run: the kit's mismatch draw gave the baseline holder's XMB,
@@ -515,8 +547,10 @@ with every loop closed, the comparator sampling and the injection idle. It lists
 each block (every device of the op-amps and of the bias block, the comparator's amplifier while it follows HG, the
 baseline holder's integrator with its replica source and sink, and the calibration source's source and dump
 cascode) and every device of the extracted preamplifier that carries more than 1 uA (97 devices), and prints the
-smallest Vds over Vdsat of each block and of all. Figures in mV from
-``signoff sim`` at commit 19055f5; the project row is at least 50 mV at every corner.
+smallest Vds over Vdsat of each block and of all. Figures in mV from ``signoff sim`` at commit 19055f5, before
+the peaking repair; the ``.ci/run`` of commit 076ecd5 gives the same smallest figures, 102.7, 53.6 and 73.8 mV at
+the bias block, and 154.7, 155.2 and 119.9 mV at the preamplifier. The project row is at least 50 mV at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -607,6 +641,16 @@ read) with an empty HOME, took 22 min 30 s and 137.9 core-minutes (136.7 user an
 channel's configuration ended SIGNOFF OPEN (38 of 42 rows, the four open ones the vss and vin_ref supply rows in
 signoff/pending, and 3 of 3 faults) in 1202 s of rows and 125 s of faults, and the preamplifier's SIGNOFF PASS. The
 run of 19055f5 was on a clone in /tmp, where ../shared/lock does not exist, so its lock check read N/A.
+
+The ``.ci/run`` of commit 076ecd5, on a fresh clone beside the project with an empty HOME, took 35 min 41 s and
+214.6 core-minutes (212.7 user and 1.9 system) and exited 0. ``make peaking-crossings`` ran beside it, four
+processes, for its last seven minutes. The channel's configuration ended SIGNOFF OPEN (38 of 42 rows, 3 of 3
+faults) in 1979 s of rows and 145 s of faults, the preamplifier's SIGNOFF PASS, and signoff/slow_hot.toml SIGNOFF
+PASS in 1276 s, its two channel benches running two at a time beside the channel's configuration. That is over
+the 30 minutes that CI aims at and over the 200 core-minutes that the architecture holds CI's CPU time under for a
+two-core machine (signoff/pending). The two slow-hot channel benches add about 43 core-minutes (1276 s on two
+processes), and the channel's configuration ran slower beside them on all eight cores (1979 s of rows against
+1202 s at ff4dcd2).
 
 The baseline bench runs 30 mismatch samples of a 300 ns transient. The powerup bench keeps the clock static with
 reset held until 100 ns before the first release and bounds its step to 100 ns, as DR7 asks, and the baseline
@@ -722,16 +766,17 @@ the HG peaks above their baselines. Of the 218 fF that the injection source sees
 input and the rest is the capacitor's parasitic to vss and fb. The bench therefore sizes the step from the coupling
 that the preamplifier run measures, and the source delivers 31.4 to 31.8 fC. The channel and linearity benches take
 the charge from the source current, so their gains in mV/fC are per source charge, about 5% below the gain per charge
-at the input (DR20). The transistor channel calibrates to codes 5, 1 and 12 at tt, ss_cold and ff_hot. The
-datasheet lists the figures at each corner.
+at the input (DR20). The channel bench calibrates to codes 5, 1 and 11 at tt, ss_cold and ff_hot in the
+``.ci/run`` of commit 076ecd5. The datasheet lists the figures at each corner.
 
 The model bench takes about 46 s of CPU per corner, of which the transistor front end takes 16 s, and one model run
 takes 1.8 s.
 
 The model holds no noise, no charge kick at a code change and no slewing. Its outputs clip at ranges found at dc and
 it does not model the preamplifier's recovery from saturation, so lg_recovery comes from a linear tail after a
-clipped peak. The model calibrates one code above the transistor channel at tt and ff_hot and to the same code at
-ss_cold. The agreement row is judged at the model's own code, with the transistors run at that code.
+clipped peak. In the ``.ci/run`` of commit 076ecd5 the model calibrates to the same code as the transistor
+channel at each of the three corners. The agreement row is judged at the model's own code, with the transistors
+run at that code.
 
 Calibration logic implementation
 --------------------------------
@@ -791,7 +836,7 @@ tests/logic_tb.sv runs cal_ctrl inside the real-number model, once with each com
 ss_cold and ff_hot), and benches/logic.tcl builds it with Icarus, runs the three sets and prints the summed
 failures and unknown outputs. The bench first finds the best code from the model itself. It forces each code
 onto the logic's code output, runs one trial, and counts the clock edges at which the comparator is high in the
-60 cycles after the injection. The best codes are those whose count is nearest the target of 29.
+60 cycles after the injection. The best codes are those whose count is nearest cal_ctrl's target, 30.
 
 .. list-table:: Logic bench checks
    :header-rows: 1
@@ -846,14 +891,14 @@ injection. With the wait, ``tclsh benches/logic.tcl`` (model, the committed para
      - Code
      - Best codes by the model
    * - tt
-     - 6
-     - 6 (count 29)
+     - 5
+     - 5 (count 30)
    * - ss_cold
      - 1
-     - 1 and 2 (counts 28 and 30)
+     - 0 and 1 (count 30)
    * - ff_hot
-     - 13
-     - 12 and 13 (count 29)
+     - 11
+     - 11 (count 30)
 
 The planted fault tests/faults/cal_ctrl_search_sign.patch turns the search's comparison round, so that a count
 above the target keeps the trial bit. Applied to a copy of the current RTL, it raised the logic bench

@@ -9,7 +9,7 @@ from a review of the trim and preamplifier change by a reviewer who had no part 
 while the real-number model, its logic bench and the flow of cal_ctrl were built. DR23 to DR34 come from a review
 of the signed-off channel by two reviewers who had no part in it (one running operating points and pulses on the
 schematic, one reading the CI log), and from a review of the plan for the channel in a chip's surroundings. DR35 to
-DR38 were found while those repairs were built.
+DR38 were found while those repairs were built, and DR39 and DR40 by reading the documents against the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ DR38 were found while those repairs were built.
        trimmed peaking time by about 8%, unseen by a corner run without mismatch.
      - major
      - The comparator samples the settled HG baseline in every trial and adds vthstep. The step was built as 0.1 V,
-       20% of the calibration pulse (now 89 mV, 18%), rather than 40%, because at 40% the count hardly followed the
+       20% of the calibration pulse (now 71 mV, 14%), rather than 40%, because at 40% the count hardly followed the
        code (see the design notes).
      - channel bench at every corner, and the 30-seed peaking-time spread of ``make peaking-mismatch``.
    * - DR6
@@ -82,7 +82,7 @@ DR38 were found while those repairs were built.
        the calibrated peaking time at ss_cold to 63.5 ns and its LG gain to 2.30 mV/fC.
      - blocker
      - The code trims Rf too. Rf is R1 in parallel with R2, whose binary segments follow the arrays, so RfCf moves
-       by about 0.3 of the shaper's relative step. The arrays are 7 fixed and 15 switched units of one 46.8 fF
+       by about 0.3 of the shaper's relative step. The arrays are 6 fixed and 15 switched units of one 46.8 fF
        capacitor. The channel bench's fault flag has a row (at most 0) and its code a row (1 to 14) at every corner.
      - channel bench ``peaking_ns``, ``code`` and ``fault`` at every corner, ``make crossings``.
    * - DR10
@@ -167,7 +167,8 @@ DR38 were found while those repairs were built.
      - channel bench ``charge_fc`` and ``source_charge_fc``, model bench ``inject_cap_ff`` at every corner.
    * - DR21
      - The model calibrates one code above the transistors at tt and ff_hot (6 against 5, 13 against 12). Since
-       the changes of DR23 to DR37 it calibrates one code below them at ff_hot (12 against 13).
+       the changes of DR23 to DR37 it calibrated one code below them at ff_hot (12 against 13); at commit 076ecd5 it
+       calibrates to the same code at all three corners (5, 1 and 11).
      - minor
      - None in the model. The count at the boundary between two codes differs by about one cycle, the agreement
        row compares both at the model's code, and the logic bench accepts a code within one step of the model's
@@ -296,10 +297,10 @@ DR38 were found while those repairs were built.
        gains per charge at the input (DR29), where one mismatch sample read 2.25. Raising Ra to lower LG also moved
        omega0 and Q and put ss_cold at 75.7 ns.
      - major
-     - The arrays have seven fixed units rather than eight and vthstep is 89 mV rather than 100 mV, so ss_cold
-       calibrates to eight array units at code 1. The shaper's input resistor is a Thevenin pair (Ra with a shunt
-       to vplus), which lowers K to 0.89 and keeps omega0 and Q. Peaking 70.9, 72.1 and 72.1 ns, LG 2.13, 2.07
-       and 2.07 mV/fC at tt, ss_cold and ff_hot (codes 5, 1 and 13).
+     - The arrays took seven fixed units rather than eight and vthstep 89 mV rather than 100 mV, so ss_cold
+       calibrated to eight array units at code 1. The shaper's input resistor is a Thevenin pair (Ra with a shunt
+       to vplus), which lowered K to 0.89 and kept omega0 and Q. Peaking 70.9, 72.1 and 72.1 ns, LG 2.13, 2.07
+       and 2.07 mV/fC at tt, ss_cold and ff_hot (codes 5, 1 and 13) at commit 19055f5.
      - channel bench at every corner, ``make crossings``, ``make peaking-mismatch``.
    * - DR39
      - The documents gave both outputs a 70 ns peaking time, though LG peaks earlier, and did not say that a held
@@ -307,3 +308,9 @@ DR38 were found while those repairs were built.
      - minor
      - Peaking rows name HG, and Calibration states the held code's drift.
      - datasheet and README.
+   * - DR40
+     - The documents gave the channel before the peaking repair (89 mV, target 29, seven fixed units) as the
+       channel as it stands.
+     - minor
+     - Figures from runs of commit 076ecd5, each naming its run.
+     - datasheet, README, signoff/pending.
