@@ -831,7 +831,8 @@ unmet at every corner (0.84 to 1.43 fC/mV against 0.1) and stand there after thr
 (doc/attempts/), so the channel's configuration ends SIGNOFF OPEN, not SIGNOFF PASS, and is not signed off. The
 ``.ci/run`` of commit 076ecd5 on a fresh clone beside the project with an empty HOME exited 0, with SIGNOFF OPEN
 for the channel (38 of 42 rows, the four open ones the vss and vin_ref rows, and 3 of 3 faults), SIGNOFF PASS for
-the preamplifier and SIGNOFF PASS for the channel at ss, 70 C with high passives (design notes, Run time).
+the preamplifier and SIGNOFF PASS for the channel at ss, 70 C with high passives, and the ``.ci/run`` of commit
+e091104 (documents only after 076ecd5) ended the same way (design notes, Run time).
 
 Four figures miss at crossings outside the specification's corners and stand in signoff/pending as open items
 (Crossings above): at ff, 2.0 V, 70 C with high passives the calibrated code, 0 against the project's 1 to 14,

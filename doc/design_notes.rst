@@ -357,7 +357,8 @@ Design failures
      - Not yet mended (Crossings below, signoff/pending).
    * - benches
      - With signoff/slow_hot.toml beside the channel's configuration, the ``.ci/run`` of commit 076ecd5 took 35
-       min 41 s and 214.6 core-minutes, over CI's 30-minute aim and the architecture's 200 core-minutes.
+       min 41 s and 214.6 core-minutes, and that of e091104 42 min 4 s and 257.5, over CI's 30-minute aim and
+       the architecture's 200 core-minutes.
      - Not yet mended (Run time below, signoff/pending).
 
 Supply rejection
@@ -650,7 +651,10 @@ PASS in 1276 s, its two channel benches running two at a time beside the channel
 the 30 minutes that CI aims at and over the 200 core-minutes that the architecture holds CI's CPU time under for a
 two-core machine (signoff/pending). The two slow-hot channel benches add about 43 core-minutes (1276 s on two
 processes), and the channel's configuration ran slower beside them on all eight cores (1979 s of rows against
-1202 s at ff4dcd2).
+1202 s at ff4dcd2). The ``.ci/run`` of commit e091104, whose circuits are those of 076ecd5, on a fresh clone beside
+the project with nothing else running, took 42 min 4 s and 257.5 core-minutes (255.2 user and 2.3 system) and
+exited 0 with the same verdicts: 2366 s of the channel's rows, 143 s of its faults and 1540 s of the slow-hot
+configuration. The same work took a fifth more CPU time in the second run.
 
 The baseline bench runs 30 mismatch samples of a 300 ns transient. The powerup bench keeps the clock static with
 reset held until 100 ns before the first release and bounds its step to 100 ns, as DR7 asks, and the baseline
