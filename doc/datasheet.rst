@@ -784,12 +784,11 @@ Mismatch
 
 ``make peaking-mismatch`` runs the channel bench over fixed mismatch seeds at tt (benches/mismatch.toml), in which
 signoff sim judges each row on its worst sample, and then prints a table of every sample. It is not part of CI.
-It was last run at commit ff4dcd2, on the design before the peaking repair (seven fixed array units, vthstep 89
-mV, a target count of 29, K = 0.89), with MISMATCH_SAMPLES=10, the first 10 of its 30 seeds, five at a time; it has
-not been run on the design as it stands, and the full 30-seed run is open in signoff/pending.
-Sample 6 did not run: the kit's mismatch draw gave the baseline holder's
-XMB (0.42 um fingers) a negative Pclm, which BSIM4's parameter check treats as fatal, so ngspice stopped, and
-that sample is a failure of the run. The figures of the other nine samples, read from their run folders:
+It was last run at commit ff4dcd2, on the design before the peaking repair (Crossings above), with
+MISMATCH_SAMPLES=10, the first 10 of its 30 seeds, five at a time; it has not been run on the design as it stands,
+and the full 30-seed run is open in signoff/pending. Sample 6 did not run: the kit's mismatch draw gave the
+baseline holder's XMB (0.42 um fingers) a negative Pclm, which BSIM4's parameter check treats as fatal, so
+ngspice stopped, and that sample is a failure of the run. The figures of the other nine samples, read from their run folders:
 
 .. list-table::
    :header-rows: 1
@@ -838,7 +837,10 @@ Four figures miss at crossings outside the specification's corners and stand in 
 (Crossings above): at ff, 2.0 V, 70 C with high passives the calibrated code, 0 against the project's 1 to 14,
 and the ENC, 1344 e-, on the design as it stands; and the headroom at ss, 1.6 V, 0 C with low passives and at sf,
 1.6 V, 0 C, from ``make crossings`` on the design before the peaking repair. The mismatch run was last made on
-that design and covers the first 10 of its 30 seeds (Mismatch above); the 30-seed run is open there too.
+that design and covers the first 10 of its 30 seeds (Mismatch above); the 30-seed run is open there too. CI's
+own run time is open there as well: the clean-clone runs of commits 076ecd5 and e091104 took 35 min 41 s and 42
+min 4 s, and 214.6 and 257.5 core-minutes, over the 30 minutes that CI aims at and the 200 core-minutes that the
+architecture allows it (design notes, Run time).
 
 The following are not part of CI and were run outside it for the figures above: ``make peaking-crossings`` and
 the channel and noise benches at ff_hot_high on the tree of commit 076ecd5, ``make model-params`` on the same tree,

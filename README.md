@@ -82,7 +82,9 @@ pseudo-differential shaper and gain stage, a change of architecture not yet revi
 [signoff/pending](signoff/pending) after three recorded attempts (doc/attempts/), with every other open item and
 its reason: four figures that miss at crossings outside the specification's corners (the calibrated code, 0
 against the project's 1 to 14, and the ENC, 1344 e-, at ff, 2.0 V, 70 C with high passives; and the headroom at
-two cold 1.6 V crossings, from a run of the design before the peaking repair) and the 30-seed mismatch run.
+two cold 1.6 V crossings, from a run of the design before the peaking repair), the 30-seed mismatch run, and
+CI's own run time, 42 min and 257.5 core-minutes in the last clean-clone run, over its 30-minute aim and the
+architecture's 200 core-minutes.
 
 ## Use
 
